@@ -1,0 +1,34 @@
+export PDK_ROOT ?= /opt/pdk
+export PDK ?= sky130A
+export TMPDIR := /tmp
+
+cells := synapse csa bias comparator
+netlists := $(cells:%=build/xschem/%.spice)
+
+.PHONY: all netlists logic demo check test signoff clean
+
+all: netlists logic
+
+netlists: $(netlists)
+
+# xschem comments out the top cell's .subckt, so it is put back for plain ngspice runs
+build/xschem/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem --rcfile xschem/xschemrc --tcl 'set undo_type memory' -n -s -q -x -o $(@D) -N $*.raw.spice $<
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $(@D)/$*.raw.spice > $@
+	rm -f $(@D)/$*.raw.spice
+
+build/logic/column_control.json: rtl/column_control.sv scripts/synth.tcl
+	@mkdir -p $(@D)
+	yosys -q -l build/logic/synth.log -c scripts/synth.tcl
+
+build/logic/column_control.spice: build/logic/column_control.json scripts/write_spice.tcl
+	tclsh scripts/write_spice.tcl $< $@
+
+logic: build/logic/column_control.spice
+
+test:
+	tclsh tests/all.tcl
+
+clean:
+	rm -rf build

@@ -1,0 +1,71 @@
+decision noise, an estimate from .noise: bitline in reset, output while integrating, comparator input
+
+.include ../netlist/column.spice
+
+* fine range, every plate on the low level
+xbitline 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vplate_lo vplate_hi bl vdd 0 bitline
+xcsa bl bl vsum_ref out rst hold wide vbn vbp vcn vcp vdd 0 csa
+xbias ibias vbn vbp vcn vcp vbc vdd 0 bias
+xcmp out vthresh clk vbc dec vdd 0 comparator
+xload dec 0 0 vdd vdd dec_b sky130_fd_sc_hd__inv_1
+
+vdd vdd 0 {vdd}
+vbench vbench 0 3.3
+ibias vbench ibias 10u
+
+* bench resistors are kept silent, so that only the column's own noise is counted
+vref ref_source 0 1.15
+rref ref_source vsum_ref 1k noisy=0
+cref vsum_ref 0 10p
+vplo plate_lo_source 0 0.10
+rplo plate_lo_source vplate_lo 50 noisy=0
+cplo vplate_lo 0 100p
+vphi plate_hi_source 0 0.60
+rphi plate_hi_source vplate_hi 50 noisy=0
+cphi vplate_hi 0 100p
+vth thresh_source 0 dc 1.0 ac 1
+rth thresh_source vthresh 1k noisy=0
+cth vthresh 0 2p
+
+* controls; the integrating loop has no dc path, so a silent 1 Tohm sets its operating point
+vrst rst_source 0 {vdd}
+rrst rst_source rst 1k noisy=0
+vhold hold_source 0 0
+rhold hold_source hold 1k noisy=0
+vwide wide_source 0 0
+rwide wide_source wide 1k noisy=0
+vclk clk_source 0 0
+rclk clk_source clk 1k noisy=0
+rdc out bl 1e12 noisy=0
+
+.control
+set sqrnoise = 0
+
+* bitline noise in reset
+op
+let cgs = @m.xcsa.xm1.msky130_fd_pr__nfet_01v8[cgg]
+echo "input_cgg_ff = $&cgs"
+noise v(bl) vref dec 20 10k 10g
+setplot noise1
+wrdata reset_bl.txt onoise_spectrum
+setplot noise2
+echo "reset_bl_total_uv = $&onoise_total"
+
+* output while integrating
+alter vrst dc = 0
+op
+noise v(out) vref dec 20 10k 10g
+setplot noise3
+wrdata integrate_out.txt onoise_spectrum
+setplot noise4
+echo "integrate_out_total_uv = $&onoise_total"
+
+* comparator preamplifier, output noise over its gain
+ac dec 1 1k 1k
+let preamp_gain = abs(v(xcmp.pre_n, xcmp.pre_p))
+echo "preamp_gain = $&preamp_gain[0]"
+noise v(xcmp.pre_n, xcmp.pre_p) vth dec 20 10k 10g
+setplot noise5
+wrdata comparator_out.txt onoise_spectrum
+.endc
+.end

@@ -1,0 +1,178 @@
+stability of the integrator loop, Tian probe between bl and gate
+
+.param rstlev=0 holdlev=0 widelev=1 ibl=0 vac=1 iac=0
+
+* supply and bias current
+vdd vdd 0 {vdd}
+vbench vbench 0 3.3
+ibias vbench ibias 10u
+
+* references
+vref ref_source 0 1.15
+rref ref_source ref 1k
+cref ref 0 10p
+vplate plate_source 0 0.10
+rplate plate_source plate 50
+cplate plate 0 100p
+vthresh thresh_source 0 0.9
+rthresh thresh_source thresh 1k
+cthresh thresh 0 10p
+
+* bitline, 64 rows and 50 fF of wire
+xrow0 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow1 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow2 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow3 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow4 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow5 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow6 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow7 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow8 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow9 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow10 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow11 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow12 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow13 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow14 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow15 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow16 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow17 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow18 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow19 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow20 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow21 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow22 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow23 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow24 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow25 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow26 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow27 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow28 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow29 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow30 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow31 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow32 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow33 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow34 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow35 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow36 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow37 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow38 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow39 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow40 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow41 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow42 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow43 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow44 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow45 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow46 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow47 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow48 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow49 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow50 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow51 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow52 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow53 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow54 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow55 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow56 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow57 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow58 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow59 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow60 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow61 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow62 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow63 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+cwire bl 0 50f
+
+* cells, comparator as the load on out with its clock held low
+xbias ibias vbn vbp vcn vcp vbc vdd 0 bias
+xdut bl gate ref out rst hold wide vbn vbp vcn vcp vdd 0 csa
+xcmp out thresh clk vbc dec vdd 0 comparator
+vclk clk_source 0 0
+rclk clk_source clk 500
+
+* switch controls through the driver resistance
+vrst rst_source 0 {rstlev*vdd}
+rrst rst_source rst 500
+vhold hold_source 0 {holdlev*vdd}
+rhold hold_source hold 500
+vwide wide_source 0 {widelev*vdd}
+rwide wide_source wide 500
+
+* loop break, voltage and current injection
+vinj gate bl dc 0 ac {vac}
+iinj 0 gate dc 0 ac {iac}
+
+* the integrating loop has no DC path, so a 1 GOhm resistor and a small current
+* into bl set the output level; they act only far below the crossover
+rdc out bl 1G
+idc 0 bl {ibl}
+
+.control
+set noaskquit
+save v(bl) v(gate) v(out) i(vinj)
+compose rst_list values 0 0 0 1 1 1
+compose hold_list values 0 0 0 1 0 0
+compose wide_list values 1 1 1 1 1 0
+compose out_list values 0.65 0.90 1.15 1.15 1.15 1.15
+let pm_list = vector(6)
+let ok = 1
+let k = 0
+while k < 6
+  let r = rst_list[k]
+  let h = hold_list[k]
+  let w = wide_list[k]
+  let i_dc = (1.15 - out_list[k])*1e-9
+  if r > 0
+    let i_dc = 0
+  end
+  alterparam rstlev = $&r
+  alterparam holdlev = $&h
+  alterparam widelev = $&w
+  alterparam ibl = $&i_dc
+  alterparam vac = 1
+  alterparam iac = 0
+  reset
+  op
+  let vo = v(out)
+  set vo_text = "$&vo"
+  destroy
+  ac dec 50 1k 10g
+  let tv = -v(bl)/v(gate)
+  set vplot = $curplot
+  alterparam vac = 0
+  alterparam iac = 1
+  reset
+  ac dec 50 1k 10g
+  let ir = i(vinj)
+  let ti = ir/(1 - ir)
+  let tv = {$vplot}.tv
+  let loop = (tv*ti - 1)/(tv + ti + 2)
+  let mag = db(loop)
+  let ph = 180/pi*cph(loop)
+  let fc = 0
+  meas ac fc when mag=0 fall=1
+  if fc > 0
+    meas ac phc find ph at=fc
+    let pm = 180 + phc
+    let pm_list[k] = pm
+    echo "case $&k rst $&r hold $&h wide $&w out $vo_text V: crossover $&fc Hz, margin $&pm deg"
+  else
+    let ok = 0
+  end
+  destroy $vplot
+  destroy
+  let k = k + 1
+end
+if ok > 0
+  let pmw = vecmin(pm_list[0,2])
+  let pmr = vecmin(pm_list[3,5])
+  echo "pm_wide_deg = $&pmw"
+  echo "pm_reset_deg = $&pmr"
+else
+  echo "no crossover found in one case"
+end
+.endc
+
+.end

@@ -1,0 +1,132 @@
+bias start-up from a zero supply and a zero bias current
+
+* supply and bias current
+vdd vdd 0 pwl(0 0 10u {vdd})
+vbench vbench 0 3.3
+ibias vbench ibias pwl(0 0 10u 10u)
+
+* references
+vref ref_source 0 pwl(0 0 10u 1.15)
+rref ref_source ref 1k
+cref ref 0 10p
+vplate plate_source 0 0.10
+rplate plate_source plate 50
+cplate plate 0 100p
+vthresh thresh_source 0 0.9
+rthresh thresh_source thresh 1k
+cthresh thresh 0 10p
+
+* bitline, 64 rows and 50 fF of wire
+xrow0 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow1 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow2 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow3 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow4 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow5 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow6 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow7 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow8 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow9 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow10 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow11 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow12 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow13 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow14 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow15 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow16 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow17 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow18 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow19 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow20 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow21 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow22 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow23 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow24 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow25 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow26 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow27 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow28 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow29 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow30 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow31 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow32 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow33 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow34 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow35 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow36 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow37 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow38 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow39 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow40 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow41 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow42 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow43 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow44 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow45 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow46 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow47 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow48 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow49 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow50 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow51 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow52 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow53 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow54 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow55 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow56 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow57 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow58 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow59 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow60 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow61 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow62 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+xrow63 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+cwire bl 0 50f
+
+* one supply ammeter a cell
+vsense_bias vdd vdd_bias 0
+vsense_csa vdd vdd_csa 0
+vsense_cmp vdd vdd_cmp 0
+
+* cells, the csa held in reset
+xbias ibias vbn vbp vcn vcp vbc vdd_bias 0 bias
+xdut bl bl ref out rst hold wide vbn vbp vcn vcp vdd_csa 0 csa
+xcmp out thresh clk vbc dec vdd_cmp 0 comparator
+vclk clk_source 0 0
+rclk clk_source clk 500
+rrst vdd rst 500
+vhold hold_source 0 0
+rhold hold_source hold 500
+vwide wide_source 0 0
+rwide wide_source wide 500
+
+.control
+set noaskquit
+save i(vsense_bias) i(vsense_csa) i(vsense_cmp) v(vbn) v(vbc)
+tran 20n 66u uic
+let ok = 1
+let worst = 1
+let k = 0
+foreach branch vsense_bias vsense_csa vsense_cmp
+  let early = 0
+  let late = 0
+  meas tran early avg i($branch) from=14.8u to=15u
+  meas tran late avg i($branch) from=64.8u to=65u
+  if abs(late) < 1e-6
+    let ok = 0
+  else
+    let ratio = early/late
+    echo "branch $branch: $&early A at 15 us, $&late A at 65 us"
+    if abs(ratio - 1) > abs(worst - 1)
+      let worst = ratio
+    end
+  end
+end
+if ok > 0
+  echo "settled_ratio = $&worst"
+else
+  echo "a branch carries no current 65 us after the ramp"
+end
+.endc
+
+.end

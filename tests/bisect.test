@@ -1,0 +1,97 @@
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] .. scripts bisect.tcl]
+
+proc fires_above {trip threshold} {
+    incr ::calls
+    expr {$threshold > $trip ? 1 : 0}
+}
+proc fires_below {trip threshold} {
+    expr {$threshold < $trip ? 1 : 0}
+}
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+test bisect-fine {fine trip over a 32 mV bracket to 0.5 mV} -body {
+    set ::calls 0
+    set trip [bisect::trip {fires_above 0.6523} 0.636 0.668 0.0005 high]
+    list [near $trip 0.6523 0.00025] $::calls
+} -result {1 6}
+
+test bisect-near-end {trip inside but near the high end, which is then tried} -body {
+    set ::calls 0
+    set trip [bisect::trip {fires_above 0.6678} 0.636 0.668 0.0005 high]
+    list [near $trip 0.6678 0.00025] $::calls
+} -result {1 7}
+
+test bisect-wide {wide trip within 4 mV of the fine one} -body {
+    set trip [bisect::trip {fires_above 0.7013} 0.6973 0.7053 0.0001 high]
+    near $trip 0.7013 0.00005
+} -result 1
+
+test bisect-swapped-bounds {bounds given high first} -body {
+    near [bisect::trip {fires_above 0.6523} 0.668 0.636 0.0005 high] 0.6523 0.00025
+} -result 1
+
+test bisect-inverted {decision that fires at the low end} -body {
+    near [bisect::trip {fires_below 0.7013} 0.69 0.72 0.0005 low] 0.7013 0.00025
+} -result 1
+
+test bisect-sense-swapped {expected sense does not match} -body {
+    bisect::trip {fires_above 0.6523} 0.636 0.668 0.0005 low
+} -returnCodes error -match glob -result {*trip outside its bracket*not firing at its low end*}
+
+test bisect-sense-swapped-inverted {inverted decision called as high} -body {
+    bisect::trip {fires_below 0.6523} 0.636 0.668 0.0005 high
+} -returnCodes error -match glob -result {*trip outside its bracket*not firing at its high end*}
+
+test bisect-outside-high {trip above the bracket} -body {
+    bisect::trip {fires_above 0.7013} 0.636 0.668 0.0005 high
+} -returnCodes error -match glob -result {*trip outside its bracket*}
+
+test bisect-outside-low {trip below the bracket} -body {
+    bisect::trip {fires_above 0.6523} 0.69 0.72 0.0005 high
+} -returnCodes error -match glob -result {*trip outside its bracket*}
+
+test bisect-bad-decision {command answering something else} -body {
+    bisect::trip {format maybe} 0.6 0.7 0.001 high
+} -returnCodes error -match glob -result {*not 0 or 1*}
+
+test bisect-bad-resolution {zero resolution} -body {
+    bisect::trip {fires_above 0.6523} 0.636 0.668 0 high
+} -returnCodes error -match glob -result {*resolution*}
+
+proc fires_above_each {trips thresholds} {
+    incr ::calls
+    lmap trip $trips threshold $thresholds {expr {$threshold > $trip ? 1 : 0}}
+}
+
+test bisect-lockstep {two trips searched together, one simulation a step} -body {
+    set ::calls 0
+    set found [bisect::trips {fires_above_each {0.6523 1.1587}} {0.634 1.134} {0.666 1.166} 0.0005 high]
+    list [near [lindex $found 0] 0.6523 0.00025] [near [lindex $found 1] 1.1587 0.00025] $::calls
+} -result {1 1 6}
+
+test bisect-lockstep-order {the same trips given in the other order} -body {
+    set found [bisect::trips {fires_above_each {1.1587 0.6523}} {1.134 0.634} {1.166 0.666} 0.0005 high]
+    list [near [lindex $found 0] 1.1587 0.00025] [near [lindex $found 1] 0.6523 0.00025]
+} -result {1 1}
+
+test bisect-lockstep-one-outside {one trip of two outside its bracket} -body {
+    bisect::trips {fires_above_each {0.6523 1.20}} {0.634 1.134} {0.666 1.166} 0.0005 high
+} -returnCodes error -match glob -result {*trip outside its bracket 1.134 to 1.166*}
+
+test bisect-lockstep-lengths {bounds of unequal length} -body {
+    bisect::trips {fires_above_each {0.6523}} {0.634 1.134} {0.666} 0.0005 high
+} -returnCodes error -match glob -result {*as many high bounds*}
+
+proc one_decision {thresholds} {
+    list 1
+}
+
+test bisect-lockstep-short-answer {command returning too few decisions} -body {
+    bisect::trips one_decision {0.634 1.134} {0.666 1.166} 0.0005 high
+} -returnCodes error -match glob -result {*gave 1 decisions*}
+
+cleanupTests
