@@ -7,6 +7,8 @@ netlists := $(cells:%=build/xschem/%.spice)
 
 .PHONY: all netlists logic demo check test signoff clean
 
+configs := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 all: netlists logic
 
 netlists: $(netlists)
@@ -29,6 +31,18 @@ logic: build/logic/column_control.spice
 
 test:
 	tclsh tests/all.tcl
+
+# every configuration is run, and the pending list is printed whatever the verdict
+signoff: all
+	@status=0; for config in $(configs); do signoff run $$config || status=$$?; done; \
+	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+check: test signoff
+
+demo: all
+	signoff sim signoff/assaycolumn.toml fine --corner tt
+	@awk '/^record/ { printf "count %d  out %.4f V  threshold %+.1f counts  act %d  act_valid %d\n", $$2, $$4, $$3, ($$5 > 0.9), ($$6 > 0.9) }' \
+		build/signoff/assaycolumn.sim.fine/spec/fine/tt/run.log
 
 clean:
 	rm -rf build

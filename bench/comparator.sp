@@ -94,5 +94,72 @@ end
 echo "decisions_correct = $&correct"
 echo "decisions_total = 8"
 echo "idd_ua = $&supply"
+
+* offset search
+* Each trial is a fresh precharge and one clock edge at 20 ns, with inp - inn held by
+* vstep_p. dec high means inp lies below inn, so the trip is above the trial.
+let supply_level = v(vdd)[0]
+set supply_now = "$&supply_level"
+alter @vclk[pulse] = [ 0 $supply_now 19.5n 1n 1n 79n 500n ]
+alter @vstep_n[pwl] = [ 0 0 1u 0 ]
+set search_ok = 1
+foreach tag 065 115
+  alter vlevel dc = {$tag}e-2
+  set low = -20e-3
+  set high = 20e-3
+  set step = 0
+  while $step < 11
+    if $step = 0
+      set trial = $low
+    else
+      if $step = 1
+        set trial = $high
+      else
+        let middle = ($low + $high) / 2
+        set trial = "$&middle"
+      end
+    end
+    alter @vstep_p[pwl] = [ 0 $trial 1u $trial ]
+    tran 0.2n 60n
+    let final = length(v(dec)) - 1
+    let below = v(dec)[final] gt 0.5 * v(vdd)[0]
+    if $step = 0
+      if below = 0
+        set search_ok = 0
+      end
+    end
+    if $step = 1
+      if below = 1
+        set search_ok = 0
+      end
+    end
+    if $step > 1
+      if below = 1
+        set low = $trial
+      else
+        set high = $trial
+      end
+    end
+    destroy all
+    let step = $step + 1
+    set step = "$&step"
+  end
+  if $search_ok = 1
+    let offset = 500 * ($low + $high)
+    echo "offset_{$tag}_mv = $&offset"
+  else
+    echo "offset search at level code $tag left its +-20 mV bracket"
+    meas tran offset_bracket when v(dec) = 10
+    let offset = offset_bracket
+  end
+end
+alter @vstep_p[pwl] = [ 0 0 1u 0 ]
+alter vlevel dc = 0.65
+op
+let predc = v(xdut.pre_p) - v(xdut.pre_n)
+ac lin 1 1k 1k
+let gain = mag(v(xdut.pre_p) - v(xdut.pre_n))
+let pre_off = -1000 * op1.predc / gain
+echo "preamp_offset_065_mv = $&pre_off"
 .endc
 .end

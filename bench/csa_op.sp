@@ -62,6 +62,11 @@ let cdet_id_wi_bound = 1e9*6*l^2/(mu*(n*ut)^2)
 let cdet_id_vs_bound = 1e9*6*mu/vsat^2
 let vcs = v(xdut.cs)
 echo "input device: ID $&id A, gm $&gm S, n $&n, Vth $&vth V, Cgs $&cgs F, source $&vcs V, mu $&mu m2/Vs"
+let fold_offset = v(xdut.f2) - v(xdut.f1)
+let sink_offset = v(xdut.s2) - v(xdut.s1)
+let vga = v(xdut.ga)
+let vgc = v(xdut.gc)
+echo "boost loops: f2 - f1 $&fold_offset V, s2 - s1 $&sink_offset V, ga $&vga V, gc $&vgc V"
 if id > 0
   echo "ic = $&ic"
   echo "vov_mv = $&vov_mv"
@@ -73,11 +78,11 @@ if id > 0
 end
 destroy all
 
-* open-loop gain at three output levels
+* open-loop gain over the output range
 set a0_text = 1000
-compose levels values 0.65 0.9 1.15
+compose levels values 0.62 0.65 0.9 1.15 1.17
 let k = 0
-while k < 3
+while k < 5
   let shift = levels[k] - 1.15
   alterparam vshift = $&shift
   reset

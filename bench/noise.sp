@@ -9,6 +9,13 @@ xbias ibias vbn vbp vcn vcp vbc vdd 0 bias
 xcmp out vthresh clk vbc dec vdd 0 comparator
 xload dec 0 0 vdd vdd dec_b sky130_fd_sc_hd__inv_1
 
+* a second comparator between quiet levels gives the comparator's own noise
+xquiet quiet_inp vthresh clk vbc quiet_dec vdd 0 comparator
+xquiet_load quiet_dec 0 0 vdd vdd quiet_dec_b sky130_fd_sc_hd__inv_1
+vquiet quiet_source 0 1.15
+rquiet quiet_source quiet_inp 1k noisy=0
+cquiet quiet_inp 0 1p
+
 vdd vdd 0 {vdd}
 vbench vbench 0 3.3
 ibias vbench ibias 10u
@@ -23,11 +30,12 @@ cplo vplate_lo 0 100p
 vphi plate_hi_source 0 0.60
 rphi plate_hi_source vplate_hi 50 noisy=0
 cphi vplate_hi 0 100p
-vth thresh_source 0 dc 1.0 ac 1
+vth thresh_source 0 dc 1.15 ac 1
 rth thresh_source vthresh 1k noisy=0
 cth vthresh 0 2p
 
-* controls; the integrating loop has no dc path, so a silent 1 Tohm sets its operating point
+* controls; the integrating loop has no dc path, so a silent 1 Gohm sets its operating point
+* (its 1 kHz pole lies below the band)
 vrst rst_source 0 {vdd}
 rrst rst_source rst 1k noisy=0
 vhold hold_source 0 0
@@ -36,35 +44,37 @@ vwide wide_source 0 0
 rwide wide_source wide 1k noisy=0
 vclk clk_source 0 0
 rclk clk_source clk 1k noisy=0
-rdc out bl 1e12 noisy=0
+rdc out bl 1e9 noisy=0
 
 .control
 set sqrnoise = 0
 
+* charge gain of a bitline voltage frozen by reset: (cdet + cgg) / cf, with
+* cdet of 64 mim units and 50 fF of wire, and cf the 8 fine units
+let cdet = 64 * 19.97e-15 + 50e-15
+let cf = 8 * 19.97e-15
+
 * bitline noise in reset
 op
-let cgs = @m.xcsa.xm1.msky130_fd_pr__nfet_01v8[cgg]
-echo "input_cgg_ff = $&cgs"
-noise v(bl) vref dec 20 10k 10g
+let cgg = @m.xcsa.xm1.msky130_fd_pr__nfet_01v8[cgg]
+let reset_gain = (cdet + cgg) / cf
+echo "reset_gain = $&reset_gain"
+noise v(bl) vth dec 20 10k 10g
 setplot noise1
 wrdata reset_bl.txt onoise_spectrum
-setplot noise2
-echo "reset_bl_total_uv = $&onoise_total"
 
 * output while integrating
 alter vrst dc = 0
 op
-noise v(out) vref dec 20 10k 10g
+noise v(out) vth dec 20 10k 10g
 setplot noise3
 wrdata integrate_out.txt onoise_spectrum
-setplot noise4
-echo "integrate_out_total_uv = $&onoise_total"
 
 * comparator preamplifier, output noise over its gain
 ac dec 1 1k 1k
-let preamp_gain = abs(v(xcmp.pre_n, xcmp.pre_p))
-echo "preamp_gain = $&preamp_gain[0]"
-noise v(xcmp.pre_n, xcmp.pre_p) vth dec 20 10k 10g
+let preamp_gain = abs(v(xquiet.pre_n, xquiet.pre_p))
+echo "preamp_gain = $&preamp_gain"
+noise v(xquiet.pre_n, xquiet.pre_p) vth dec 20 10k 10g
 setplot noise5
 wrdata comparator_out.txt onoise_spectrum
 .endc

@@ -42,8 +42,8 @@ rrst rst_source rst_n 1k
 save vdd#branch v(vdd)
 tran 5n 4.5u
 meas tran supply_current avg vdd#branch from=0.5u to=4.5u
-meas tran supply avg v(vdd) from=0.5u to=4.5u
-let supply_mw = -1000 * supply_current * supply
+meas tran supply_level avg v(vdd) from=0.5u to=4.5u
+let supply_mw = -1000 * supply_current * supply_level
 echo "supply_mw = $&supply_mw"
 .endc
 .end

@@ -38,9 +38,9 @@ meas tran wide_out find v(xcol.out) at=1.418u
 meas tran fine_out find v(xcol.out) at=1.918u
 meas tran act_sample find v(act) at=1.995u
 meas tran valid_sample find v(act_valid) at=1.995u
-meas tran supply find v(vdd) at=1.995u
+meas tran supply_level find v(vdd) at=1.995u
 let pedestal = 1000 * (fine_out - 1.15)
-let correct = (act_sample < supply / 2) & (valid_sample > supply / 2) & (wide_out < 0.95)
+let correct = (act_sample lt supply_level / 2) * (valid_sample gt supply_level / 2) * (wide_out lt 0.95)
 echo "wide_out_v = $&wide_out"
 echo "out_error_mv = $&pedestal"
 echo "correct = $&correct"

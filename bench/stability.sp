@@ -151,10 +151,26 @@ while k < 6
   let loop = (tv*ti - 1)/(tv + ti + 2)
   let mag = db(loop)
   let ph = 180/pi*cph(loop)
-  let fc = 0
-  meas ac fc when mag=0 fall=1
-  if fc > 0
-    meas ac phc find ph at=fc
+  let f = real(frequency)
+
+  * first fall of the loop gain through 0 dB, interpolated in log frequency
+  let found = 0
+  let n = length(mag)
+  let j = 1
+  while j < n
+    if found = 0
+      if mag[j - 1] > 0
+        if mag[j] <= 0
+          let t = mag[j - 1]/(mag[j - 1] - mag[j])
+          let fc = exp(ln(f[j - 1]) + t*(ln(f[j]) - ln(f[j - 1])))
+          let phc = ph[j - 1] + t*(ph[j] - ph[j - 1])
+          let found = 1
+        end
+      end
+    end
+    let j = j + 1
+  end
+  if found > 0
     let pm = 180 + phc
     let pm_list[k] = pm
     echo "case $&k rst $&r hold $&h wide $&w out $vo_text V: crossover $&fc Hz, margin $&pm deg"
@@ -165,9 +181,22 @@ while k < 6
   destroy
   let k = k + 1
 end
+
 if ok > 0
+  let pm_wide_065 = pm_list[0]
+  let pm_wide_090 = pm_list[1]
+  let pm_wide_115 = pm_list[2]
+  let pm_reset_held = pm_list[3]
+  let pm_reset_wide = pm_list[4]
+  let pm_reset_fine = pm_list[5]
   let pmw = vecmin(pm_list[0,2])
   let pmr = vecmin(pm_list[3,5])
+  echo "pm_wide_065_deg = $&pm_wide_065"
+  echo "pm_wide_090_deg = $&pm_wide_090"
+  echo "pm_wide_115_deg = $&pm_wide_115"
+  echo "pm_reset_hold_open_deg = $&pm_reset_held"
+  echo "pm_reset_wide_deg = $&pm_reset_wide"
+  echo "pm_reset_fine_deg = $&pm_reset_fine"
   echo "pm_wide_deg = $&pmw"
   echo "pm_reset_deg = $&pmr"
 else

@@ -104,19 +104,20 @@ rwide wide_source wide 500
 set noaskquit
 save i(vsense_bias) i(vsense_csa) i(vsense_cmp) v(vbn) v(vbc)
 tran 20n 66u uic
+
+* resample on the 20 ns grid so that a window average is a plain mean
+linearize i(vsense_bias) i(vsense_csa) i(vsense_cmp)
 let ok = 1
 let worst = 1
-let k = 0
 foreach branch vsense_bias vsense_csa vsense_cmp
-  let early = 0
-  let late = 0
-  meas tran early avg i($branch) from=14.8u to=15u
-  meas tran late avg i($branch) from=64.8u to=65u
-  if abs(late) < 1e-6
+  let current = i($branch)
+  let early_current = mean(current[740,750])
+  let late_current = mean(current[3240,3250])
+  if abs(late_current) < 1e-6
     let ok = 0
   else
-    let ratio = early/late
-    echo "branch $branch: $&early A at 15 us, $&late A at 65 us"
+    let ratio = early_current/late_current
+    echo "branch $branch: $&early_current A at 15 us, $&late_current A at 65 us"
     if abs(ratio - 1) > abs(worst - 1)
       let worst = ratio
     end

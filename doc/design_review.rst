@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the specification and the plan. Each finding below came with a failing case estimated from the kit's model cards, and the plan was changed before any circuit was drawn. A second reading of the plan added R11 to R13. The last column names the run that covers each case in the schematic column, as listed in ``signoff/assaycolumn.toml`` or, where that run is not built yet, in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 12 30 14
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - ``rst_n`` cleared only the vector count. After ``rst_n`` just past ``phi_dec`` in the wide range, hold stayed set and the next reset kept 240 fC on Cf, so four 1-count vectors read 28 counts. A wide-to-fine change left a 4-count pedestal.
+     - breaks operation
+     - ``rst_n`` clears every flip-flop. ``range_wide`` is registered at ``phi_rst`` rising, and the fine range holds hold and the count clear.
+     - ``range_change`` (two wide vectors of 8 counts, ``rst_n`` and range change at 490 ns, fine count 0 against +0.5 count); the logic reset test is pending
+   * - R2
+     - The lvt pair left its tail 0.04 to 0.09 V at a 0.60 to 0.65 V input, and the preamplifier gain fell to about 3 at ss_cold and ff_hot.
+     - costs margin
+     - Pair near weak inversion at 40 um\ :sup:`2` a device, tail at least 0.1 V at 0.60 V, gm R about 5.
+     - ``comparator`` (gain and tail Vds at 0.60, 0.65 and 1.18 V, every corner)
+   * - R3
+     - ``act_valid`` followed vector 3 only and never rose in the fine range.
+     - breaks operation
+     - ``act_valid`` is the fine range, or count 3, registered at ``phi_dec`` falling.
+     - ``fine`` and ``sweep`` count a decision as correct only with ``act_valid`` high; the logic bench is pending
+   * - R4
+     - The comparator precharged on the edge that opens hold, so its kick reached ``out`` and was frozen on Cf.
+     - costs margin
+     - The comparator clock rises with ``phi_dec`` and falls with ``phi_rst``.
+     - ``wide`` at every corner; the model comparison is pending
+   * - R5
+     - Transmission gates at ``out`` and at a 0.90 V plate level have no channel between about 0.73 and 1.0 V at ss_cold.
+     - breaks decisions and linearity at ss_cold
+     - Plates at 0.10 and 0.60 V. Feedback capacitors keep their far plates on ``out``, and PMOS hold and wide switches sit between ``bl`` and the near plates.
+     - ``synapse_switches`` at every corner; ``csa_switches`` is pending
+   * - R6
+     - The threshold-error budget did not close (11.7 to 12.2 mV against 12 mV).
+     - breaks threshold error
+     - Mean 2 mV and sigma 2 mV by design.
+     - ``threshold`` at every corner, 20 samples
+   * - R7
+     - 60 s a sample bought only 3 to 5 bisection steps, and the last step's quantisation added up to 0.7 mV.
+     - costs margin
+     - Fine search to 0.5 mV over 32 mV, wide search within 4 mV of the fine trip, a trip outside its bracket fails the run.
+     - ``threshold``; ``tests/bisect.test`` with known trip points
+   * - R8
+     - The reset gate at 1.15 V conducts through its PMOS alone, so its channel charge is not cancelled, and its resistance sits inside the hold-open reset loop.
+     - costs margin
+     - Reset PMOS sized from the hold-open reset margin, with a half-size dummy.
+     - ``stability`` (hold-open and hold-closed reset); ``threshold`` mean
+   * - R9
+     - The input device at L = 1 um had an inversion coefficient of 1.3 to 1.6, which is moderate inversion.
+     - breaks a requirement
+     - W = 31 um, L = 2.6 um, inversion coefficient near 9.
+     - ``csa_op`` (inversion coefficient, Cgs/Cdet, Cdet/ID against both bounds)
+   * - R10
+     - Reset noise estimated as kT/Cf reads about 0.18 mV and hides the bitline noise multiplied by (Cdet + Cgs)/Cf.
+     - method error
+     - Bitline noise in reset times (Cdet + Cgs)/Cf, output noise while integrating and the comparator's own input noise, added in power.
+     - ``noise``; ``tests/noise.test``
+   * - R11
+     - A loop probe at ``bl`` lies outside the loop, because ``bl`` joins the input gate, the reset gate and the feedback capacitors inside csa. It reads the ratio of the bitline and csa admittances, about 62 degrees where the true margin is 50.
+     - hides a failing row
+     - csa has an input-gate pin ``gate`` of its own. The column joins it to ``bl``, and the stability bench breaks the loop in that link.
+     - ``stability``
+   * - R12
+     - Releasing ``rst_n`` during ``phi_int`` in the wide range gave an ``act_valid`` at 480 ns before any vector, and a release during ``phi_rst`` shifted the four-vector grouping by one.
+     - breaks operation
+     - A start flip-flop, cleared by ``rst_n`` and set at the next ``phi_rst`` rising edge, blocks drive, the comparator clock, the count and ``act_valid`` until then. Vector 0 starts at that edge.
+     - ``release`` (releases at 300 ns and 50 ns, wide range, five strobes each)
+   * - R13
+     - Threshold error measured only at full scale lets an injection offset and a gain error cancel (-8 mV and +6 mV read -2 mV at count 8, but -7.25 mV at count 1).
+     - hides a failing row
+     - The trip point is also searched at zero counts in each range, four vectors of zero in the wide range, against the same 12 mV limit.
+     - ``threshold`` (rows ``threshold_error_fine_zero`` and ``threshold_error_wide_zero``)
