@@ -153,13 +153,16 @@ foreach tag 065 115
     let offset = offset_bracket
   end
 end
+
+* preamplifier share of the offset
 alter @vstep_p[pwl] = [ 0 0 1u 0 ]
 alter vlevel dc = 0.65
 op
 let predc = v(xdut.pre_p) - v(xdut.pre_n)
+set pre_dc = "$&predc"
 ac lin 1 1k 1k
 let gain = mag(v(xdut.pre_p) - v(xdut.pre_n))
-let pre_off = -1000 * op1.predc / gain
+let pre_off = -1000 * $pre_dc / gain
 echo "preamp_offset_065_mv = $&pre_off"
 .endc
 .end

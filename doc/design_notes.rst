@@ -26,14 +26,14 @@ The first noise bench took the comparator's noise from the comparator loading th
 Open-loop gain of the first CSA
 -------------------------------
 
-The first folded cascode reached 56 to 66 dB against 80 dB. The output resistance was set by the PMOS side, where the lvt cascode's gm/gds was about 19 and the folding sources carried 70 uA at L = 1 um. Longer devices raised the gain but pulled the folding-node pole down and cost about 14 degrees of wide-range margin. In the column the fine step read 61.3 mV a count instead of 62.5 mV, about 10 mV of mean threshold error at full scale.
+The first folded cascode reached 56 to 66 dB against 80 dB, and in the column the fine step read 62.07 mV a count instead of 62.5 mV. Averaging 1/A0 over the output swing and multiplying by 1/beta of about 11.9 predicts 0.68 % of gain error against 0.69 % measured, so finite gain was nearly all of it. The output resistance was set by the PMOS side, where the lvt cascode had a gm/gds of about 19. Both output cascodes are now gain-boosted by a common-gate sense device against a replica on the other branch, fed from the existing vbn and vbp lines. The boost loops cost 9 degrees of wide-range margin, which came back by shortening the mirror sinks (their pole sat at the 30 MHz crossover) and by decoupling the boost nodes with MIM units. The gain is now 84.6 to 92 dB and the fine step 62.48 mV a count.
 
 Pedestal on every held vector
 -----------------------------
 
-In the wide range each held vector added 8.5 mV (0.55 count) to the output whatever its count, so the wide staircases showed an integral nonlinearity of 1.07 count and the wide trip lay outside 4 mV of the fine one. The near-plate node ``fb`` is not floating alone: its switch junctions and the dummy give it some tens of femtofarads to fixed nodes. The output drifts open loop in the 20 ns gaps around a held reset, that capacitance turns the drift into charge on Cf, and the hold switch adds its own channel charge as it closes.
+In the wide range each held vector added 8.5 mV (0.55 count) to the output whatever its count, so the wide staircases showed an integral nonlinearity of 1.07 count and the wide trip lay outside 4 mV of the fine one. The hold switch pulled its channel charge from ``bl`` as it closed, and its only dummy sat on ``fb``. A second half-size dummy on ``bl``, driven by ``hold_b``, cancels that charge, and the wide integral nonlinearity is now 0.05 to 0.19 count.
 
 Comparator offset from the latch
 --------------------------------
 
-In a 20-sample mismatch run of the whole column the full-scale trip spread over 14 mV. The StrongARM's cross-coupled pairs at W = 1 um and L = 0.15 um have an offset of about 13 mV each, and a preamplifier gain of 5 divides it only to about 3 mV at the input, twice the comparator's 1.5 mV budget.
+In a 20-sample mismatch run of the whole column the full-scale trip spread over 14 mV. The comparator's own offset had a sigma of 3.6 mV, and the StrongARM's cross-coupled NMOS pair at W = 1 um and L = 0.15 um gave 2.8 mV of it, because a preamplifier gain of 5 divided its 21 mV a device too little. The cross-coupled pairs are now 16/1 (NMOS) and 4/1 (PMOS), lvt cascodes with their gates on vdd take the Miller capacitance off the preamplifier pair so that it grew to 110/0.5, and the loads rose to about 43 kOhm for a gain near 9. The offset sigma is now 1.4 mV at tt and 1.56 mV at ff_hot, where the preamplifier pair sets the floor, and the kick-back on ``inp`` fell from about 7 mV to 0.5 mV.

@@ -12,12 +12,12 @@ C {devices/opin.sym} -400 400 0 0 {name=p5 lab=dec}
 C {devices/iopin.sym} -400 500 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} -400 600 0 0 {name=p7 lab=vss}
 T {preamplifier} 0 -380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 100 -200 0 0 {name=R1 W=1.41 L=170 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 100 -200 0 0 {name=R1 W=1.41 L=185 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 100 -230 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 100 -170 0 0 {name=l2 sig_type=std_logic lab=pre_n}
 C {devices/lab_pin.sym} 80 -200 0 0 {name=l3 sig_type=std_logic lab=vss}
-T {gm R near 8.7 at tt and 6.7 at ff_hot; 1.41 um wide to halve its mismatch} 170 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 500 -200 0 0 {name=R2 W=1.41 L=170 model=res_high_po spiceprefix=X mult=1}
+T {gm R near 9.5 at tt and 7.3 at ff_hot, 1.41 um wide to halve its mismatch} 170 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 500 -200 0 0 {name=R2 W=1.41 L=185 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 500 -230 0 0 {name=l4 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 500 -170 0 0 {name=l5 sig_type=std_logic lab=pre_p}
 C {devices/lab_pin.sym} 480 -200 0 0 {name=l6 sig_type=std_logic lab=vss}
@@ -26,7 +26,7 @@ C {devices/lab_pin.sym} 120 170 0 0 {name=l7 sig_type=std_logic lab=casc_n}
 C {devices/lab_pin.sym} 120 230 0 0 {name=l8 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 80 200 0 0 {name=l9 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 120 200 0 0 {name=l10 sig_type=std_logic lab=vss}
-T {inversion coefficient near 0.2, low Vgs for tail headroom at 0.6 V; 55 um2 sets the offset at an input capacitance near 0.2 pF} 170 180 0 0 0.2 0.2 {}
+T {weak inversion for tail headroom at 0.6 V, 55 um2 sets the offset at an input capacitance near 0.2 pF} 170 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 200 0 0 {name=M2 L=0.5 W=110 nf=11 mult=1 ad=17.4 as=17.4 pd=123.48 ps=123.48 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 520 170 0 0 {name=l11 sig_type=std_logic lab=casc_p}
 C {devices/lab_pin.sym} 520 230 0 0 {name=l12 sig_type=std_logic lab=tail}
@@ -50,11 +50,12 @@ C {devices/lab_pin.sym} 280 400 0 0 {name=l25 sig_type=std_logic lab=vbc}
 C {devices/lab_pin.sym} 320 400 0 0 {name=l26 sig_type=std_logic lab=vss}
 T {copy of the 4/1 bias device, 20 uA} 370 380 0 0 0.2 0.2 {}
 T {strongarm latch} 1000 -180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=M4 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=M4 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 570 0 0 {name=l27 sig_type=std_logic lab=sa_tail}
 C {devices/lab_pin.sym} 1220 630 0 0 {name=l28 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l29 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 1220 600 0 0 {name=l30 sig_type=std_logic lab=vss}
+T {weak tail lengthens the integrating phase, so the input pair outweighs the latch mismatch at ff_hot} 1270 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 400 0 0 {name=M5 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 370 0 0 {name=l31 sig_type=std_logic lab=int_n}
 C {devices/lab_pin.sym} 1020 430 0 0 {name=l32 sig_type=std_logic lab=sa_tail}
@@ -66,24 +67,24 @@ C {devices/lab_pin.sym} 1420 370 0 0 {name=l35 sig_type=std_logic lab=int_p}
 C {devices/lab_pin.sym} 1420 430 0 0 {name=l36 sig_type=std_logic lab=sa_tail}
 C {devices/lab_pin.sym} 1380 400 0 0 {name=l37 sig_type=std_logic lab=pre_p}
 C {devices/lab_pin.sym} 1420 400 0 0 {name=l38 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=M7 L=1 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=M7 L=1 W=16 nf=4 mult=1 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 170 0 0 {name=l39 sig_type=std_logic lab=sa_n}
 C {devices/lab_pin.sym} 1020 230 0 0 {name=l40 sig_type=std_logic lab=int_n}
 C {devices/lab_pin.sym} 980 200 0 0 {name=l41 sig_type=std_logic lab=sa_p}
 C {devices/lab_pin.sym} 1020 200 0 0 {name=l42 sig_type=std_logic lab=vss}
-T {8 um2, since at 1/0.15 this pair set most of the offset} 1070 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 200 0 0 {name=M8 L=1 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {16 um2, since at 1/0.15 this pair set most of the offset} 1070 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 200 0 0 {name=M8 L=1 W=16 nf=4 mult=1 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 170 0 0 {name=l43 sig_type=std_logic lab=sa_p}
 C {devices/lab_pin.sym} 1420 230 0 0 {name=l44 sig_type=std_logic lab=int_p}
 C {devices/lab_pin.sym} 1380 200 0 0 {name=l45 sig_type=std_logic lab=sa_n}
 C {devices/lab_pin.sym} 1420 200 0 0 {name=l46 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=M9 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=M9 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 30 0 0 {name=l47 sig_type=std_logic lab=sa_n}
 C {devices/lab_pin.sym} 1020 -30 0 0 {name=l48 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l49 sig_type=std_logic lab=sa_p}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l50 sig_type=std_logic lab=vdd}
-T {turns on after the nmos pair has decided, so 1 um2 is enough} 1070 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=M10 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {turns on after the nmos pair has decided, 4 um2 for ff_hot where it counts more} 1070 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=M10 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 30 0 0 {name=l51 sig_type=std_logic lab=sa_p}
 C {devices/lab_pin.sym} 1420 -30 0 0 {name=l52 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l53 sig_type=std_logic lab=sa_n}
