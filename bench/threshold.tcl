@@ -88,9 +88,12 @@ if {[catch {
     set fine [bisect::trips {decide fine} \
         [list [expr {$ideal_full - 0.016}] [expr {$ideal_zero - 0.016}]] \
         [list [expr {$ideal_full + 0.016}] [expr {$ideal_zero + 0.016}]] $resolution high]
+    # the zero-count search gets 8 mV, because three held resets add their
+    # injection to the wide result and not to the fine one
+    lassign $fine fine_full fine_zero
     set wide [bisect::trips {decide wide} \
-        [lmap trip $fine {expr {$trip - 0.004}}] \
-        [lmap trip $fine {expr {$trip + 0.004}}] $resolution high]
+        [list [expr {$fine_full - 0.004}] [expr {$fine_zero - 0.008}]] \
+        [list [expr {$fine_full + 0.004}] [expr {$fine_zero + 0.008}]] $resolution high]
 } message]} {
     ngspice::stop $spice
     puts stderr $message
