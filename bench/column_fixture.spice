@@ -1,7 +1,7 @@
 * at the default reltol the StrongARM latch regenerates to the wrong side, even from a
 * 200 mV preamplifier output; klu wins back part of the cost
-* the print step sets the largest time step, and 1 ns steps put a 0.7 mV error on the
-* output that 0.5, 2, 5 and 20 ns steps do not
+* a 1 ns print step put a 0.7 mV error on the output that 0.5, 2, 5 and 20 ns steps
+* did not, so the decks use 5 ns
 .option klu reltol=1e-4
 
 .include ../netlist/column.spice

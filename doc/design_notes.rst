@@ -11,7 +11,7 @@ At ngspice's default reltol of 1e-3 the StrongARM latch resolved to the wrong si
 Output error from a 1 ns print step
 -----------------------------------
 
-With ``tran 1n`` the column output at count 8 read 0.7 mV away from runs at 0.5, 2, 5 and 20 ns, which agreed within 20 uV. The print step is also ngspice's largest time step, and a step equal to the 1 ns edges gave that error. The column benches use a 5 ns print step.
+With ``tran 1n`` the column output at count 8 read 0.7 mV away from runs with print steps of 0.5, 2, 5 and 20 ns, which agreed within 20 uV. The cause was not found. The column benches use a 5 ns print step.
 
 State-dependent latch load
 --------------------------
@@ -37,3 +37,13 @@ Comparator offset from the latch
 --------------------------------
 
 In a 20-sample mismatch run of the whole column the full-scale trip spread over 14 mV. The comparator's own offset had a sigma of 3.6 mV, and the StrongARM's cross-coupled NMOS pair at W = 1 um and L = 0.15 um gave 2.8 mV of it, because a preamplifier gain of 5 divided its 21 mV a device too little. The cross-coupled pairs are now 16/1 (NMOS) and 4/1 (PMOS), lvt cascodes with their gates on vdd take the Miller capacitance off the preamplifier pair so that it grew to 110/0.5, and the loads rose to about 43 kOhm for a gain near 9. The offset sigma is now 1.4 mV at tt and 1.56 mV at ff_hot, where the preamplifier pair sets the floor, and the kick-back on ``inp`` fell from about 7 mV to 0.5 mV.
+
+Decision noise of the first CSA
+-------------------------------
+
+The first gain-boosted CSA gave 2.16 to 2.19 mV of decision noise at 85 C against 1.5 mV, with 1.87 mV from the reset sample. Per-device .noise showed the mirror sinks, the folding sources and the bias reference adding to the input pair, and a reset bandwidth set by the bitline alone, because the 2 pF reset load sat behind a switch of about 5 kOhm. The sinks moved to L = 3 um for less gm at the same current, the reset load grew to 6 pF behind a wider switch, 0.8 pF of MIM now loads ``out`` at all times, and RC filters on vbn and vbp keep the reference noise out. The estimate is now 1.26 to 1.50 mV. The floor lies near 1.25 mV, set by the input pair, the folding sources, whose current and headroom are fixed by the output range, and the reset switch's own noise on the bitline.
+
+Settling after the noise changes
+--------------------------------
+
+With the larger reset load the fine step at ss_cold reads 62.33 mV a count instead of 62.5 mV, and two cycles of the same count differ by up to 0.16 mV. The integrate phase is not the cause, since ``out`` is within 0.03 mV of its final value by 380 ns. The reset loop, loaded by the 6 pF reset load, recovers with a time constant of about 25 ns after the output jumps back from the last count, so ``bl`` is still 0.01 to 0.03 mV short when reset opens, and that residue reaches the output multiplied by (Cdet + Cgs)/Cf, about 11. A 4 pF reset load settles it but raises the noise at ff_hot to 1.56 mV, and more current or slower boost loops did not settle it dependably. The residue is left in place and counts against the threshold-error mean at ss_cold. Lowering the reset-phase noise of the folding sources, sinks and bias enough to allow a 4 pF reset load is the next step.

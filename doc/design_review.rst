@@ -36,7 +36,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Transmission gates at ``out`` and at a 0.90 V plate level have no channel between about 0.73 and 1.0 V at ss_cold.
      - breaks decisions and linearity at ss_cold
      - Plates at 0.10 and 0.60 V. Feedback capacitors keep their far plates on ``out``, and PMOS hold and wide switches sit between ``bl`` and the near plates.
-     - ``synapse_switches`` at every corner; ``csa_switches`` is pending
+     - ``synapse_switches`` and ``csa_switches`` at every corner
    * - R6
      - The threshold-error budget did not close (11.7 to 12.2 mV against 12 mV).
      - breaks threshold error
