@@ -27,13 +27,12 @@ vphi plate_hi_source 0 0.60
 rphi plate_hi_source vplate_hi 50
 cphi vplate_hi 0 100p
 
-* phases, 2 MHz, 1 ns edges through 500 ohm; a deck may shift them to skip the lead-in cycle
-.param phase_shift=0
-vphase_rst phase_rst 0 pulse(0 {vdd} {phase_shift} 1n 1n 149n 500n)
+* phases, 2 MHz, 1 ns edges through 500 ohm
+vphase_rst phase_rst 0 pulse(0 {vdd} 0 1n 1n 149n 500n)
 rphase_rst phase_rst phi_rst 500
-vphase_int phase_int 0 pulse(0 {vdd} {phase_shift + 170n} 1n 1n 229n 500n)
+vphase_int phase_int 0 pulse(0 {vdd} 170n 1n 1n 229n 500n)
 rphase_int phase_int phi_int 500
-vphase_dec phase_dec 0 pulse(0 {vdd} {phase_shift + 420n} 1n 1n 59n 500n)
+vphase_dec phase_dec 0 pulse(0 {vdd} 420n 1n 1n 59n 500n)
 rphase_dec phase_dec phi_dec 500
 
 * outputs drive a logic input each

@@ -15,12 +15,13 @@ set ideal_full [expr {$reference - 0.5}]
 set ideal_zero $reference
 set resolution 0.0005
 
-# the phases start 10 ns in, just after rst_n, so there is no lead-in cycle;
+# cycle 0 is a lead-in, because the operating point leaves the integrator
+# open and one reset from it does not always settle the boost loops;
 # fine: cycle 1 holds count 8, cycle 2 count 0; wide: cycles 1 to 4 hold
 # 8 counts each, cycles 5 to 8 none
 set runs {
-    fine {wide_level 0 data_end 0.56u switch 0.56u stop 1.01u full_at 0.505u zero_at 1.005u}
-    wide {wide_level 1 data_end 2.06u switch 2.06u stop 4.01u full_at 2.005u zero_at 4.005u}
+    fine {wide_level 0 data_end 1.05u switch 1.05u stop 1.5u full_at 0.995u zero_at 1.495u}
+    wide {wide_level 1 data_end 2.55u switch 2.55u stop 4.5u full_at 2.495u zero_at 4.495u}
 }
 
 set deck [file join $env(SIGNOFF_DIR) threshold.sp]
@@ -31,12 +32,11 @@ puts $channel "threshold search
 .include $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include [file join $root bench column_fixture.spice]
 
-.param phase_shift=-490n
 .param threshold_full=$ideal_full threshold_zero=$ideal_zero
-.param wide_level=0 data_end=0.56u switch=0.56u
+.param wide_level=0 data_end=1.05u switch=1.05u
 
 vw wset 0 {vdd}
-vin in_source 0 pwl(0 0 0.06u 0 0.061u {vdd} {data_end} {vdd} {data_end + 1n} 0)"
+vin in_source 0 pwl(0 0 0.55u 0 0.551u {vdd} {data_end} {vdd} {data_end + 1n} 0)"
 foreach bit {0 1 2 3 4 5 6 7} {
     puts $channel "rw$bit wset w$bit 1k\nrin$bit in_source in$bit 1k"
 }
@@ -47,7 +47,7 @@ cth vthresh 0 2p
 
 vrange range_source 0 {wide_level * vdd}
 rrange range_source range_wide 1k
-vrst rst_source 0 pwl(0 0 5n 0 6n {vdd})
+vrst rst_source 0 pwl(0 0 300n 0 301n {vdd})
 rrst rst_source rst_n 1k
 .save v(act) v(act_valid)
 .end"
