@@ -46,4 +46,9 @@ The first gain-boosted CSA gave 2.16 to 2.19 mV of decision noise at 85 C agains
 Settling after the noise changes
 --------------------------------
 
-With the larger reset load the fine step at ss_cold reads 62.33 mV a count instead of 62.5 mV, and two cycles of the same count differ by up to 0.16 mV. The integrate phase is not the cause, since ``out`` is within 0.03 mV of its final value by 380 ns. The reset loop, loaded by the 6 pF reset load, recovers with a time constant of about 25 ns after the output jumps back from the last count, so ``bl`` is still 0.01 to 0.03 mV short when reset opens, and that residue reaches the output multiplied by (Cdet + Cgs)/Cf, about 11. A 4 pF reset load settles it but raises the noise at ff_hot to 1.56 mV, and more current or slower boost loops did not settle it dependably. The residue is left in place and counts against the threshold-error mean at ss_cold. Lowering the reset-phase noise of the folding sources, sinks and bias enough to allow a 4 pF reset load is the next step.
+With the larger reset load the fine step at ss_cold read 62.33 mV a count instead of 62.5 mV, and two cycles of the same count differed by up to 0.16 mV. The integrate phase was not the cause, since ``out`` was within 0.03 mV of its final value by 380 ns. The reset loop, loaded by the 6 pF reset load, recovered with a time constant of about 25 ns after the output jumped back from the last count, so ``bl`` was still 0.01 to 0.03 mV short when reset opened, and that residue reached the output multiplied by (Cdet + Cgs)/Cf, about 11. The boost nodes ``ga``, ``gc`` and the folding nodes decayed on the same slow tail. At ss_cold this put the fine full-scale trip about 3 mV above the wide one, and in 3 of 20 samples the wide trip fell outside the 4 mV bracket of its search. A 4 pF reset load settles the reset but raises the noise at ff_hot to 1.56 mV, and more current did not settle it. Doubling the decoupling on ``ga`` and ``gc`` (20 and 10 MIM units) slows the boost loops so that they no longer carry the reset step into the next cycle. The fine step is now 62.53 to 62.56 mV a count, the noise 1.48 mV at ff_hot, and every sample of the threshold search finds its trips at every corner. A residue of up to 0.23 mV between two cycles of the same count remains at ss_cold at full scale.
+
+First cycle after the operating point
+-------------------------------------
+
+To save CPU time the threshold search once started its phases 10 ns after ``rst_n``, with no lead-in cycle. The operating point leaves the integrator open, and once the boost loops were slowed one reset from that state no longer settled them, so every ss_cold sample read its full-scale output too high. The search now has a lead-in cycle again, as every other column bench does.

@@ -22,22 +22,22 @@ A count is one synapse whose input and weight bits are both set. Its plate rises
 
 ## Results
 
-Every figure below is from the schematic netlists (transistors, junction areas, estimated bitline wire) in ngspice, made by the sign-off run of `make check` on 2026-12-23 at commit a6608c4. Nothing is extracted from layout yet, and the real-number model is not written yet. Rows that are not met, and parts not built, are listed in `signoff/pending`.
+Every figure below is from the schematic netlists (transistors, junction areas, estimated bitline wire) in ngspice, made by the sign-off run of `make check` on 2026-12-23 at commit 3a9df66. Nothing is extracted from layout yet, and the real-number model is not written yet. Rows that are not met, and parts not built, are listed in `signoff/pending`. Threshold errors are |mean| + 3 sigma of 20 fixed-seed mismatch samples, referred to the integrator output.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| threshold error, fine, full scale, \|mean\| + 3 sigma | 12 mV | 7.83 mV | 9.55 mV (17 of 20 samples) | 9.53 mV | schematic, 20 samples |
-| threshold error, wide, full scale | 12 mV | 7.33 mV | 6.73 mV (17 of 20) | 11.03 mV | schematic, 20 samples |
-| threshold error, fine, zero counts | 12 mV | 6.52 mV | 6.97 mV (17 of 20) | 8.32 mV | schematic, 20 samples |
-| threshold error, wide, four vectors of zero | 12 mV | 6.95 mV | 7.30 mV (17 of 20) | 10.91 mV | schematic, 20 samples |
+| threshold error, fine, full scale | 12 mV | 7.31 mV | 6.77 mV | 10.00 mV | schematic, 20 samples |
+| threshold error, wide, full scale | 12 mV | 7.18 mV | 7.55 mV | 11.53 mV | schematic, 20 samples |
+| threshold error, fine, zero counts | 12 mV | 6.99 mV | 9.01 mV | 8.87 mV | schematic, 20 samples |
+| threshold error, wide, four vectors of zero | 12 mV | 7.24 mV | 6.93 mV | 11.37 mV | schematic, 20 samples |
 | fine decisions, half a count either side | 18 | 18 | 18 | 18 | schematic |
 | fine decisions, all ten thresholds | 90 | 90 | | | schematic |
-| fine integral nonlinearity | 0.2 count | 0.0004 | 0.0007 | 0.0003 | schematic |
-| wide integral nonlinearity, 0 to 32 counts | 0.5 count | 0.060 | 0.047 | 0.141 | schematic |
-| phase margin, wide range, worst of three output levels | 55 deg | 76.7 | 76.5 | 76.5 | schematic |
-| phase margin, reset, worst of hold open and closed | 55 deg | 90.2 | 92.7 | 86.6 | schematic |
+| fine integral nonlinearity | 0.2 count | 0.0016 | 0.0032 | 0.0008 | schematic |
+| wide integral nonlinearity, 0 to 32 counts | 0.5 count | 0.066 | 0.047 | 0.144 | schematic |
+| phase margin, wide range, worst of three output levels | 55 deg | 77.9 | 77.9 | 77.6 | schematic |
+| phase margin, reset, worst of hold open and closed | 55 deg | 90.2 | 93.1 | 86.5 | schematic |
 | bias start-up, worst branch 5 us after the ramp over its value 50 us later | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | schematic |
-| noise at the decision, 85 C, estimate from .noise | 1.5 mV | 1.37 | 1.26 | 1.50 | schematic |
+| noise at the decision, 85 C, estimate from .noise | 1.5 mV | 1.36 | 1.25 | 1.48 | schematic |
 | supply power, 2 MHz | 0.6 mW | 0.394 | | | schematic |
 | csa open-loop gain, worst over the output range | 80 dB | 90.0 | 84.6 | 89.8 | schematic |
 | csa input device inversion coefficient | 3 or more | 8.53 | 8.59 | 8.46 | schematic |
@@ -45,9 +45,9 @@ Every figure below is from the schematic netlists (transistors, junction areas, 
 | comparator offset at 0.65 V, \|mean\| + 3 sigma | 4.5 mV | 4.22 | 4.11 | 4.70 | schematic, 20 samples |
 | comparator preamplifier gain, worst input level | 4 | 8.9 | 9.7 | 7.3 | schematic |
 
-At ss_cold 3 of the 20 threshold samples failed their run, because the wide full-scale trip lay more than 4 mV below the fine trip, outside the bracket that the search allows. The ss_cold threshold figures above are therefore of the other 17 samples, taken from their logs, and sign-off counts those rows as not measured. The fine range's full-scale output reads high at ss_cold because the reset loop has not fully settled (see `doc/design_notes.rst`).
+The stretch rows of 6 mV threshold error are not met at any corner. The comparator's offset row is the project's own budget, and it is missed at ff_hot.
 
-CPU time a run at one corner, from the same run on 8 cores: threshold 123 s a sample (145 s at most, against a plan of 80 s), sweep 198 s, wide 61 s, fine 51 s, release 31 s, power 24 s, synapse_switches 17 s, range_change 15 s, comparator 9 s a sample, noise 5 s, stability 4 s, the others 2 s or less. The whole sign-off run takes about 19 minutes.
+Wall time of each run at one corner, one run a core, from the same sign-off run on 8 cores: threshold 129 s a sample (171 s at most, against a plan of 80 s), sweep 211 s, wide 66 s, fine 52 s, power 24 s, release 22 s, synapse_switches 17 s, range_change 14 s, comparator 8 s a sample, noise 7 s, stability 5 s, the others 3 s or less. The whole sign-off run takes about 19 minutes.
 
 ## Use
 
