@@ -101,7 +101,6 @@ if {[catch {
 }
 ngspice::stop $spice
 
-lassign $fine fine_full fine_zero
 lassign $wide wide_full wide_zero
 puts [format "fine_error_mv = %.4f" [expr {1000 * ($fine_full - $ideal_full)}]]
 puts [format "wide_error_mv = %.4f" [expr {1000 * ($wide_full - $ideal_full)}]]
