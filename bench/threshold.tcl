@@ -14,16 +14,13 @@ set reference 1.15
 set ideal_full [expr {$reference - 0.5}]
 set ideal_zero $reference
 set resolution 0.0005
+set period 500e-9
+set last_cycle 80
 
-# cycle 0 is a lead-in, because the operating point leaves the integrator
-# open and one reset from it does not always settle the boost loops;
-# fine: cycle 1 holds count 8, cycle 2 count 0; wide: cycles 1 to 4 hold
-# 8 counts each, cycles 5 to 8 none
-set runs {
-    fine {wide_level 0 data_end 1.05u switch 1.05u stop 1.5u full_at 0.995u zero_at 1.495u}
-    wide {wide_level 1 data_end 2.55u switch 2.55u stop 4.5u full_at 2.495u zero_at 4.495u}
-}
-
+# The whole search is one transient. It stops 50 ns into the reset of every
+# cycle, where the inputs, the threshold and the range for the next cycle are
+# set, so each bisection step costs only the cycles that it decides and no
+# lead-in is simulated twice.
 set deck [file join $env(SIGNOFF_DIR) threshold.sp]
 set channel [open $deck w]
 puts $channel "threshold search
@@ -32,21 +29,21 @@ puts $channel "threshold search
 .include $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include [file join $root bench column_fixture.spice]
 
-.param threshold_full=$ideal_full threshold_zero=$ideal_zero
-.param wide_level=0 data_end=1.05u switch=1.05u
-
+* levels set between cycles reach the column through drivers with 1 ns edges
 vw wset 0 {vdd}
-vin in_source 0 pwl(0 0 0.55u 0 0.551u {vdd} {data_end} {vdd} {data_end + 1n} 0)"
+vin in_source 0 dc 0
+rin_edge in_source in_edge 1k
+cin_edge in_edge 0 1p"
 foreach bit {0 1 2 3 4 5 6 7} {
-    puts $channel "rw$bit wset w$bit 1k\nrin$bit in_source in$bit 1k"
+    puts $channel "rw$bit wset w$bit 1k\nrin$bit in_edge in$bit 1k"
 }
 puts $channel "
-vth thresh_source 0 pwl(0 {threshold_full} {switch} {threshold_full} {switch + 1n} {threshold_zero})
+vth thresh_source 0 dc $ideal_zero
 rth thresh_source vthresh 1k
 cth vthresh 0 2p
-
-vrange range_source 0 {wide_level * vdd}
+vrange range_source 0 dc 0
 rrange range_source range_wide 1k
+crange range_wide 0 1p
 vrst rst_source 0 pwl(0 0 300n 0 301n {vdd})
 rrst rst_source rst_n 1k
 .save v(act) v(act_valid)
@@ -54,44 +51,84 @@ rrst rst_source rst_n 1k
 close $channel
 
 set spice [ngspice::start $deck]
+set cycle 0
 
 proc level {text name} {
     expr {[ngspice::value $text $name] > $::supply / 2.0 ? 1 : 0}
 }
 
-# decisions at the full-scale and zero thresholds of one run
-proc decide {range thresholds} {
-    global spice runs
-    set run [dict get $runs $range]
+# runs the cycle that is stopped in its reset with count 0 or 8 and the given
+# threshold, and returns its act and act_valid
+proc cycle {count threshold} {
+    global spice cycle period supply last_cycle
+    if {$cycle >= $last_cycle} {
+        error "search still open after $last_cycle cycles"
+    }
+    ngspice::send $spice "alter vin dc = [expr {$count > 0 ? $supply : 0}]"
+    ngspice::send $spice "alter vth dc = $threshold"
+    set decided [expr {$cycle * $period + 495e-9}]
+    incr cycle
+    ngspice::send $spice "delete all"
+    ngspice::send $spice "stop when time = [expr {$cycle * $period + 50e-9}]"
+    ngspice::send $spice resume
+    set text [ngspice::send $spice "meas tran act_sample find v(act) at=$decided"]
+    append text \n [ngspice::send $spice "meas tran valid_sample find v(act_valid) at=$decided"]
+    list [level $text act_sample] [level $text valid_sample]
+}
+
+# range_wide is sampled as phi_rst rises, so this takes effect from the next cycle
+proc select_range {wide} {
+    ngspice::send $::spice "alter vrange dc = [expr {$wide ? $::supply : 0}]"
+}
+
+proc strobed {range decision} {
+    lassign $decision act valid
+    if {!$valid} {
+        error "$range: act_valid low at the decision of cycle [expr {$::cycle - 1}]"
+    }
+    return $act
+}
+
+# fine: count 8 against the full-scale threshold, then count 0 against the zero one
+proc decide_fine {thresholds} {
     lassign $thresholds full zero
-    ngspice::send $spice "alterparam threshold_full = $full"
-    ngspice::send $spice "alterparam threshold_zero = $zero"
-    foreach name {wide_level data_end switch} {
-        ngspice::send $spice "alterparam $name = [dict get $run $name]"
+    list [strobed fine [cycle 8 $full]] [strobed fine [cycle 0 $zero]]
+}
+
+# wide: four vectors of 8 counts, then four of none, act_valid on each fourth
+proc decide_wide {thresholds} {
+    lassign $thresholds full zero
+    foreach vector {1 2 3} {
+        cycle 8 $full
     }
-    ngspice::send $spice reset
-    ngspice::send $spice "tran 5n [dict get $run stop]"
-    set decisions {}
-    foreach which {full zero} {
-        set at [dict get $run ${which}_at]
-        set text [ngspice::send $spice "meas tran act_sample find v(act) at=$at"]
-        append text \n [ngspice::send $spice "meas tran valid_sample find v(act_valid) at=$at"]
-        if {![level $text valid_sample]} {
-            error "$range: act_valid low at $at"
-        }
-        lappend decisions [level $text act_sample]
+    set decisions [list [strobed wide [cycle 8 $full]]]
+    foreach vector {1 2 3} {
+        cycle 0 $zero
     }
-    return $decisions
+    lappend decisions [strobed wide [cycle 0 $zero]]
 }
 
 if {[catch {
-    set fine [bisect::trips {decide fine} \
+    ngspice::send $spice "stop when time = 50n"
+    ngspice::send $spice "tran 5n [expr {($last_cycle + 1) * $period}]"
+
+    # cycle 0 is a lead-in, because the operating point leaves the integrator
+    # open and one reset from it does not always settle the boost loops
+    cycle 0 $ideal_zero
+
+    set fine [bisect::trips decide_fine \
         [list [expr {$ideal_full - 0.016}] [expr {$ideal_zero - 0.016}]] \
         [list [expr {$ideal_full + 0.016}] [expr {$ideal_zero + 0.016}]] $resolution high]
+    lassign $fine fine_full fine_zero
+
+    # one fine cycle at count 0 while the range change is taken, so that the
+    # first wide cycle is vector 0 with Cf cleared
+    select_range 1
+    cycle 0 $ideal_zero
+
     # the zero-count search gets 8 mV, because three held resets add their
     # injection to the wide result and not to the fine one
-    lassign $fine fine_full fine_zero
-    set wide [bisect::trips {decide wide} \
+    set wide [bisect::trips decide_wide \
         [list [expr {$fine_full - 0.004}] [expr {$fine_zero - 0.008}]] \
         [list [expr {$fine_full + 0.004}] [expr {$fine_zero + 0.008}]] $resolution high]
 } message]} {
@@ -102,6 +139,7 @@ if {[catch {
 ngspice::stop $spice
 
 lassign $wide wide_full wide_zero
+puts "cycles = $cycle"
 puts [format "fine_error_mv = %.4f" [expr {1000 * ($fine_full - $ideal_full)}]]
 puts [format "wide_error_mv = %.4f" [expr {1000 * ($wide_full - $ideal_full)}]]
 puts [format "fine_zero_error_mv = %.4f" [expr {1000 * ($fine_zero - $ideal_zero)}]]
