@@ -3,8 +3,18 @@ decision noise, an estimate from .noise: bitline in reset, output while integrat
 .include ../netlist/column.spice
 
 * fine range, every plate on the low level
-xbitline 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vplate_lo vplate_hi bl vdd 0 bitline
-xcsa bl bl vsum_ref out rst hold wide vbn vbp vcn vcp vdd 0 csa
+xbitline 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vplate_lo vplate_hi line vdd 0 bitline
+xcsa bl gate vsum_ref out rst hold wide vbn vbp vcn vcp vdd 0 csa
+
+* 0 V sources give the currents into the bitline and into the input gate
+vline bl line dc 0
+vgate bl gate dc 0
+ibl 0 bl dc 0 ac 0
+
+* one feedback unit on its own, for cf at this corner
+vprobe probe 0 dc 0 ac 0
+xunit probe probe_sense sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
+vunit probe_sense 0 dc 0
 xbias ibias vbn vbp vcn vcp vbc vdd 0 bias
 xcmp out vthresh clk vbc dec vdd 0 comparator
 xload dec 0 0 vdd vdd dec_b sky130_fd_sc_hd__inv_1
@@ -49,16 +59,30 @@ rdc out bl 1e9 noisy=0
 .control
 set sqrnoise = 0
 
-* charge gain of a bitline voltage frozen by reset: (cdet + cgg) / cf, with
-* cdet of 64 mim units and 50 fF of wire, and cf the 8 fine units
-let cdet = 64 * 19.97e-15 + 50e-15
-let cf = 8 * 19.97e-15
+* Charge gain of a bitline voltage frozen by reset: (cdet + cgate) / cf, with cf the
+* 8 fine units. cdet and cgate are taken in the circuit from a current fed into bl at
+* 1 MHz, so they follow the corner's capacitors and hold the wiring of a drawn csa. The
+* input pair's common source follows bl by about half, so cgate is near cgs / 2 + cgd,
+* the share that the frozen sample moves when the loop pulls bl back after reset.
 
-* bitline noise in reset
+* bitline capacitances and noise in reset
 op
-let cgg = @m.xcsa.xm1.msky130_fd_pr__nfet_01v8[cgg]
-let reset_gain = (cdet + cgg) / cf
+alter ibl acmag = 1
+alter vprobe acmag = 1
+ac lin 1 1meg 1meg
+let cdet = imag(i(vline) / v(bl)) / (2 * pi * 1e6)
+let cgate = imag(i(vgate) / v(bl)) / (2 * pi * 1e6)
+let cf = 8 * imag(i(vunit) / v(probe)) / (2 * pi * 1e6)
+let reset_gain = (cdet + cgate) / cf
+let cdet_ff = 1e15 * cdet
+let cgate_ff = 1e15 * cgate
+let cf_ff = 1e15 * cf
+echo "cdet_ff = $&cdet_ff"
+echo "cf_ff = $&cf_ff"
+echo "cgate_ff = $&cgate_ff"
 echo "reset_gain = $&reset_gain"
+alter ibl acmag = 0
+alter vprobe acmag = 0
 noise v(bl) vth dec 20 10k 10g
 setplot noise1
 wrdata reset_bl.txt onoise_spectrum

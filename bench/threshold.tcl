@@ -126,11 +126,11 @@ if {[catch {
     select_range 1
     cycle 0 $ideal_zero
 
-    # the zero-count search gets 8 mV, because three held resets add their
-    # injection to the wide result and not to the fine one
+    # the wide trips lie within 2 mV of the fine ones once the held resets
+    # are cancelled, so a 7 mV bracket takes four steps
     set wide [bisect::trips decide_wide \
-        [list [expr {$fine_full - 0.004}] [expr {$fine_zero - 0.008}]] \
-        [list [expr {$fine_full + 0.004}] [expr {$fine_zero + 0.008}]] $resolution high]
+        [list [expr {$fine_full - 0.0035}] [expr {$fine_zero - 0.0035}]] \
+        [list [expr {$fine_full + 0.0035}] [expr {$fine_zero + 0.0035}]] $resolution high]
 } message]} {
     ngspice::stop $spice
     puts stderr $message

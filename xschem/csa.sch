@@ -104,18 +104,18 @@ C {devices/lab_pin.sym} 860 370 0 1 {name=l54 lab=bl}
 C {devices/lab_pin.sym} 820 400 0 0 {name=l55 lab=rst}
 C {devices/lab_pin.sym} 860 400 0 1 {name=l56 lab=vdd}
 T {half-size dummy cancels M11 charge} 780 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 600 0 0 {name=M14 L=0.15 W=15 nf=1 mult=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 840 600 0 0 {name=M14 L=0.15 W=7.5 nf=1 mult=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 630 0 1 {name=l57 lab=bl}
 C {devices/lab_pin.sym} 860 570 0 1 {name=l58 lab=fb}
 C {devices/lab_pin.sym} 820 600 0 0 {name=l59 lab=hold}
 C {devices/lab_pin.sym} 860 600 0 1 {name=l60 lab=vdd}
-T {hold switch, PMOS at 1.15 to 1.53 V} 780 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 800 0 0 {name=M15 L=0.15 W=7.5 nf=1 mult=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {hold switch, PMOS at 1.15 to 1.53 V, 3 kOhm at ss_cold, small for less channel charge} 780 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 800 0 0 {name=M15 L=0.15 W=3.5 nf=1 mult=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 830 0 1 {name=l61 lab=fb}
 C {devices/lab_pin.sym} 860 770 0 1 {name=l62 lab=fb}
 C {devices/lab_pin.sym} 820 800 0 0 {name=l63 lab=hold_b}
 C {devices/lab_pin.sym} 860 800 0 1 {name=l64 lab=vdd}
-T {half-size dummy on fb, where the held charge sits} 780 845 0 0 0.2 0.2 {}
+T {dummy on fb, where the held charge sits; under half because fb gets under half of the M14 charge as hold opens} 780 845 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 1000 0 0 {name=M16 L=0.15 W=15 nf=1 mult=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 1030 0 1 {name=l65 lab=fb}
 C {devices/lab_pin.sym} 860 970 0 1 {name=l66 lab=fbw}
@@ -243,12 +243,12 @@ C {devices/lab_pin.sym} 3760 1000 0 0 {name=l2043 lab=vbn}
 C {devices/lab_pin.sym} 3800 1000 0 1 {name=l2044 lab=vss}
 T {load, 1.4 uA from the tail bias} 3720 1045 0 0 0.2 0.2 {}
 T {gc decoupling, 0.2 pF} 3720 1420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 1600 0 0 {name=M37 L=0.15 W=7.5 nf=1 mult=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 840 1600 0 0 {name=M37 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 1630 0 1 {name=l3001 lab=bl}
 C {devices/lab_pin.sym} 860 1570 0 1 {name=l3002 lab=bl}
 C {devices/lab_pin.sym} 820 1600 0 0 {name=l3003 lab=hold_b}
 C {devices/lab_pin.sym} 860 1600 0 1 {name=l3004 lab=vdd}
-T {half-size dummy on bl, cancels the charge M14 takes from bl as hold closes} 780 1645 0 0 0.2 0.2 {}
+T {dummy on bl, the rest of M14, so the two cancel the charge M14 takes as hold closes} 780 1645 0 0 0.2 0.2 {}
 T {output load, 0.65 pF with the comparator input, sets the integrating bandwidth and its noise} 4740 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 0 0 0 {name=CF[7:0] model=cap_mim_m3_1 W=3.01 L=3.01 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1680 -30 0 1 {name=lc1a lab=fb}
