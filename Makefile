@@ -5,7 +5,7 @@ export TMPDIR := /tmp
 cells := synapse csa bias comparator
 netlists := $(cells:%=build/xschem/%.spice)
 
-.PHONY: all netlists logic demo check test signoff clean
+.PHONY: all netlists logic demo check test signoff crossings mismatch clean
 
 configs := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -43,6 +43,17 @@ demo: all
 	signoff sim signoff/assaycolumn.toml fine --corner tt
 	@awk '/^record/ { printf "count %d  out %.4f V  threshold %+.1f counts  act %d  act_valid %d\n", $$2, $$4, $$3, ($$5 > 0.9), ($$6 > 0.9) }' \
 		build/signoff/assaycolumn.sim.fine/spec/fine/tt/run.log
+
+# outside CI: the shortest benches at the crossings of the ranges, and the main
+# figure from 200 fixed seeds at the worst corner
+crossing_corners := ss_lowvdd_cold,ss_highvdd_cold,ss_passives_low,ff_passives_high,ff_hot_lowvdd
+crossing_benches := synapse_switches csa_switches stability startup comparator fine pedestal history noise
+
+crossings: all
+	signoff sim crossings/crossings.toml $(crossing_benches) --corner $(crossing_corners) --samples 0 --out build/signoff/crossings
+
+mismatch: all
+	signoff sim signoff/assaycolumn.toml threshold --corner ff_hot_lowvdd --samples 200 --out build/signoff/mismatch
 
 clean:
 	rm -rf build

@@ -52,3 +52,28 @@ First cycle after the operating point
 -------------------------------------
 
 To save CPU time the threshold search once started its phases 10 ns after ``rst_n``, with no lead-in cycle. The operating point leaves the integrator open, and once the boost loops were slowed one reset from that state no longer settled them, so every ss_cold sample read its full-scale output too high. The search now has a lead-in cycle again, as every other column bench does.
+
+Step on every held reset
+------------------------
+
+In the wide range each held reset added a fixed step to the output, +1.36 mV at ff_hot_lowvdd and +0.31 mV at ss_cold at zero counts (``pedestal``), so the fourth vector read about 4 mV high at ff_hot_lowvdd. A breakdown run that changed one device at a time showed the hold switch and the reset gate. As hold opens, ``fb`` takes less than half of the channel charge of the 15 um hold switch, and its half-size dummy on ``fb`` took half, so each held vector kept the difference. The hold switch is now 7.5 um (3 kOhm at ss_cold against the 5 kOhm row), and its dummies are 3.5 um on ``fb`` and 4 um on ``bl``, sized to the split that was measured. Their sum still equals the switch, so the charge taken as hold closes cancels. The step is now 0.02 to 0.18 mV at the four corners.
+
+Comparator offset at ff_hot
+---------------------------
+
+The comparator's offset was 4.70 mV (mean and 3 sigma) at ff_hot against the project's 4.5 mV row, with 1.26 mV of its 1.56 mV sigma in the preamplifier. The lvt pair is now 220/0.5 um, and the StrongARM input pair and the PMOS cross-coupled pair are 8/1 um. The sigma is 1.23 mV at ff_hot. The pair adds about 0.15 pF to ``out``, which the noise budget needs there anyway, so the csa's own output load stays near 0.8 pF.
+
+Memory of the previous cycle
+----------------------------
+
+Count 8 after count 8 read 0.6 to 1.6 mV below count 8 after count 0 (``history``), and count 0 after count 8 read the same amount below count 0 after count 0. The bitline was still 0.17 mV from its final value when reset opened after a full-scale cycle, and the cascode boost node ``ga`` was 3.5 mV away. Two tails pull in opposite directions. At ff_hot_lowvdd the boost loops, slowed by their 0.4 and 0.2 pF decoupling, carried the reset step into the next cycle, and at ss_cold the 6 pF reset load behind its switch settled too slowly. Half the boost decoupling alone moved ss_cold to +0.93 mV. The decoupling is now 0.2 and 0.1 pF and the reset load 5.2 pF, and 0.8 pF loads ``out`` instead of 0.65 pF to hold the noise. The difference is 0.13 to 0.24 mV at the four corners, and the decision noise 1.16 to 1.42 mV.
+
+Reset noise does not follow the reset bandwidth
+-----------------------------------------------
+
+A wider reset-load switch (24 um instead of 8 um) and a reset gate of half the width left the reset sample at ff_hot within 1 % of its value, and a 7.5 pF reset load lowered it by only 3 %. Per-device .noise of the reset sample at ff_hot gives the input pair 33 % of its power, the folding sources 18 %, the mirror sinks 14 %, the reset gate 12 % and the tail 7 %. A lower noise needs less gm in the folding sources and sinks at the same current, which moves the bias cell's reference and the output headroom together, so it is left for a later change.
+
+Threshold search cost
+---------------------
+
+The threshold search took 124 s a sample at ff_hot_lowvdd, against 70 s in the budget, because every bisection step ran its own transient from the operating point, lead-in included. The search now runs as one transient that stops in the reset of each cycle to set the next cycle's inputs, threshold and range, so a fine step costs two cycles and a wide step eight. A trtol of 40 halved the cost of a column run but moved trips by 0.5 mV, and ngspice's device bypass moved the output by up to 25 mV, so neither is used.

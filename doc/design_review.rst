@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. Each finding below came with a failing case estimated from the kit's model cards, and the plan was changed before any circuit was drawn. A second reading of the plan added R11 to R13. The last column names the run that covers each case in the schematic column, as listed in ``signoff/assaycolumn.toml`` or, where that run is not built yet, in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. Each finding below came with a failing case estimated from the kit's model cards, and the plan was changed before any circuit was drawn. A second reading of the plan added R11 to R13. A review of the first cut, with runs at the crossings of the supply, temperature and passive ranges, added R14 to R23. The last column names the run that covers each case in the schematic column, as listed in ``signoff/assaycolumn.toml`` or, where that run is not built yet, in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -77,3 +77,53 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - hides a failing row
      - The trip point is also searched at zero counts in each range, four vectors of zero in the wide range, against the same 12 mV limit.
      - ``threshold`` (rows ``threshold_error_fine_zero`` and ``threshold_error_wide_zero``)
+   * - R14
+     - At ff, 1.62 V, 85 C with low passives the wide threshold error read 13.5 mV over 8 seeds. Each held reset added a fixed step to the output, +1.38 mV there and +0.37 mV at ss_cold, and the comparator's offset sigma was 1.55 of the 2.35 mV total at ff_hot.
+     - breaks a binding row
+     - The corner ff_hot_lowvdd joins the lock. A smaller hold switch with dummies sized to its measured charge split, and a comparator pair of 220/0.5 um with 8/1 um latch devices.
+     - ``pedestal`` (row ``held_reset_step``, every corner); ``threshold`` at four corners; ``comparator`` (offset rows)
+   * - R15
+     - Decision noise of 1.48 mV at ff_hot against 1.5 mV.
+     - costs margin
+     - Output load of 0.8 pF, and capacitances taken in the circuit. The 1.40 mV target is not met (1.42 mV at ff_hot).
+     - ``noise`` at four corners; the target is listed in ``signoff/pending``
+   * - R16
+     - Count 8 after count 8 read 0.8 to 1.4 mV below count 8 after count 0, and the threshold search sees one history.
+     - costs margin
+     - Lighter boost decoupling and a 5.2 pF reset load, traded against each other and against the noise.
+     - ``history`` (row ``previous_cycle``, 0.3 mV, every corner)
+   * - R17
+     - The sigma of 20 samples is itself uncertain by about 16 %.
+     - hides a failing row
+     - A 200-sample run of the threshold search at the worst corner, outside CI.
+     - ``make mismatch``
+   * - R18
+     - CI took 154 CPU-minutes, 129 of them in the threshold search at 129 s a sample, before the fourth corner, the layouts, the model and the flow.
+     - breaks CI
+     - The threshold search runs as one transient with a stop in each reset, and the wide search takes a 7 mV bracket.
+     - the CI log
+   * - R19
+     - csa.sch placed about 400 unit capacitors one by one.
+     - style
+     - Feedback units as instance arrays, unmatched loads as a few large capacitors.
+     - reading
+   * - R20
+     - The project's zero-count threshold rows listed three corners.
+     - hides a failing row
+     - Those rows name no corners, so they run at all four.
+     - ``threshold`` (rows ``threshold_error_fine_zero`` and ``threshold_error_wide_zero``)
+   * - R21
+     - The noise and csa_op benches read device values through device probes, which an extracted netlist does not keep.
+     - breaks a binding row once drawn
+     - The noise bench takes the bitline and gate capacitances from currents through 0 V sources in series with the bitline and the gate pin, and one unit capacitor for Cf.
+     - ``noise``
+   * - R22
+     - Capacitance that the layout puts between ``out`` and the summing node adds to Cf uncancelled.
+     - costs margin
+     - Row on the fine step at every corner.
+     - ``fine`` (row ``fine_step``)
+   * - R23
+     - A circuit fault patched into a drawn block's schematic reaches no column bench once the block has a layout key.
+     - breaks a fault check
+     - Circuit faults are planted in the synapse, which stays schematic.
+     - ``[[fault]]`` entries in ``signoff/assaycolumn.toml``
