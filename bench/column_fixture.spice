@@ -1,8 +1,10 @@
 * at the default reltol the StrongARM latch regenerates to the wrong side, even from a
-* 200 mV preamplifier output; klu wins back part of the cost
+* 200 mV preamplifier output; klu wins back part of the cost, and so does a trtol of 15,
+* whose trips match those of the default 7 at tt, ss_cold and ff_hot_lowvdd (40 moved
+* them by 0.5 mV and once lost an act_valid strobe)
 * a 1 ns print step put a 0.7 mV error on the output that 0.5, 2, 5 and 20 ns steps
 * did not, so the decks use 5 ns
-.option klu reltol=1e-4
+.option klu reltol=1e-4 trtol=15
 
 .include ../netlist/column.spice
 
