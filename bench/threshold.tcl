@@ -109,8 +109,10 @@ proc decide_wide {thresholds} {
 }
 
 if {[catch {
+    # a 10 ns print step gives the same trips as 5 ns at tt, ss_cold and
+    # ff_hot_lowvdd, in fewer time points
     ngspice::send $spice "stop when time = 50n"
-    ngspice::send $spice "tran 5n [expr {($last_cycle + 1) * $period}]"
+    ngspice::send $spice "tran 10n [expr {($last_cycle + 1) * $period}]"
 
     # cycle 0 is a lead-in, because the operating point leaves the integrator
     # open and one reset from it does not always settle the boost loops
