@@ -4,12 +4,14 @@ export TMPDIR := /tmp
 
 cells := synapse csa bias comparator
 netlists := $(cells:%=build/xschem/%.spice)
+drawn := csa comparator
+layouts := $(drawn:%=build/gds/%.gds)
 
-.PHONY: all netlists logic demo check test signoff crossings mismatch clean
+.PHONY: all netlists layouts logic demo check test signoff crossings mismatch clean
 
 configs := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-all: netlists logic
+all: netlists layouts logic
 
 netlists: $(netlists)
 
@@ -19,6 +21,15 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	xschem --rcfile xschem/xschemrc --tcl 'set undo_type memory' -n -s -q -x -o $(@D) -N $*.raw.spice $<
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $(@D)/$*.raw.spice > $@
 	rm -f $(@D)/$*.raw.spice
+
+layouts: $(layouts)
+
+# Magic exits 0 after a Tcl error in batch, and each script deletes its GDS
+# before drawing, so a missing GDS is the failure
+build/gds/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc $< < /dev/null > build/gds/$*.log 2>&1
+	@test -f $@ || { cat build/gds/$*.log; echo "layout/$*.tcl wrote no GDS" >&2; exit 1; }
 
 build/logic/column_control.json: rtl/column_control.sv scripts/synth.tcl
 	@mkdir -p $(@D)

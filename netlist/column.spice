@@ -10,6 +10,8 @@ xc5 bl plate sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
 xc6 bl plate sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
 xc7 bl plate sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
 xc8 bl plate sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
+* top-plate straps of the 8 units, 0.33 fF each as the drawn feedback units extract
+cstrap bl plate 2.64f
 .ends rows8
 
 .subckt bitline in0 in1 in2 in3 in4 in5 in6 in7 w0 w1 w2 w3 w4 w5 w6 w7
@@ -34,8 +36,9 @@ xrows5 bl plate_lo rows8
 xrows6 bl plate_lo rows8
 xrows7 bl plate_lo rows8
 
-* wire estimate, 64 rows of metal 3 at about 0.8 fF a row
-cwire bl vss 50f
+* wire estimate, 64 rows of metal 3 at about 0.8 fF a row, and 10 fF for the link
+* between the drawn csa's bl and gate pins, which sit about 110 um apart
+cwire bl vss 60f
 
 .ends bitline
 
