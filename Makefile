@@ -7,7 +7,7 @@ netlists := $(cells:%=build/xschem/%.spice)
 drawn := csa comparator
 layouts := $(drawn:%=build/gds/%.gds)
 
-.PHONY: all netlists layouts logic demo check test signoff crossings mismatch clean
+.PHONY: all netlists layouts pictures logic demo check test signoff crossings mismatch clean
 
 configs := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -30,6 +30,15 @@ build/gds/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc $< < /dev/null > build/gds/$*.log 2>&1
 	@test -f $@ || { cat build/gds/$*.log; echo "layout/$*.tcl wrote no GDS" >&2; exit 1; }
+
+# pictures of the layouts for the documents, drawn by KLayout, whose scripts are Python
+picture_size_csa := 640 500
+picture_size_comparator := 200 780
+
+pictures: $(drawn:%=doc/%_layout.png)
+
+doc/%_layout.png: build/gds/%.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@ $(picture_size_$*)
 
 build/logic/column_control.json: rtl/column_control.sv scripts/synth.tcl
 	@mkdir -p $(@D)

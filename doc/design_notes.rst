@@ -77,3 +77,28 @@ Threshold search cost
 ---------------------
 
 The threshold search took 124 s a sample at ff_hot_lowvdd, against 70 s in the budget, because every bisection step ran its own transient from the operating point, lead-in included. The search now runs as one transient that stops in the reset of each cycle to set the next cycle's inputs, threshold and range, so a fine step costs two cycles and a wide step eight. A trtol of 40 halved the cost of a column run but moved trips by 0.5 mV, and ngspice's device bypass moved the output by up to 25 mV, so neither is used.
+
+Feedback units larger after extraction
+--------------------------------------
+
+The extracted csa put 2.59 fF between ``out`` and ``fb`` and 7.82 fF between ``out`` and ``fbw``, about 0.32 fF a feedback unit. Magic extracts the metal4 strap on each unit's top plate against the metal3 bottom plate beneath it, so every drawn unit reads 1.6 % larger. The synapses are not drawn, and with the extracted csa the fine step fell by 1.6 %. A unit drawn for the bitline would have the same strap, so the synapse schematic and the bitline's load rows now carry 0.33 fF a unit beside the MIM, and the charge a count keeps its ratio to Cf.
+
+Loads of the drawn csa
+----------------------
+
+Extraction adds 0.18 pF to ``out``, 0.26 pF to the reset load, and 19 and 17 fF to the boost nodes ``ga`` and ``gc``, mostly the bottom plates of the MIM capacitors. The reset load and the boost decoupling are drawn smaller by those amounts, so that the reset and boost dynamics keep the values they were set to. The output load stays at 0.8 pF, because the decision noise on the extracted core is 1.45 mV at ff_hot with less.
+
+Comparator loads after drawing
+------------------------------
+
+Each res_high_po load is drawn as six segments, whose five extra contact heads add 3.3 % to it. At ss_cold the conducting side of the preamplifier then sat 35 mV lower, with its cascode in triode. The loads are now 179 um long, so that the drawn resistance is the one designed.
+
+Memory of the previous cycle on the extracted core
+--------------------------------------------------
+
+With the threshold of each cycle at its own full-scale or zero level, as the threshold search sets it, count 8 after count 8 reads 1.3 mV below count 8 after count 0 at ss_cold on the extracted core (``history``), against 0.3 mV. With the comparator's schematic in place of its extraction the same run reads 0.33 mV, and with the former 110 um pair it reads 0.19 mV. The bitline is still 0.2 mV from its final value when reset opens after a full-scale cycle, and the comparator's cascode nodes, which carry 50 fF of wiring each in the layout, recover over hundreds of nanoseconds in the branch that turns off. This is not fixed. The row stays in ``signoff/pending`` with its figure, and the threshold search still sees one history.
+
+Csa gain at the top of the range
+--------------------------------
+
+At ff, 1.62 V, 85 C the csa's open-loop gain falls to 71 dB at ``out`` = 1.15 V and 68 dB at 1.17 V, against 80 dB (``csa_op``), while it stays above 86 dB from 0.62 to 0.9 V. The corner is new in the lock. The fine and wide linearity at that corner are 0.005 and 0.06 count, so the loss sits at the zero-count end of the range. It is not fixed yet and is listed in ``signoff/pending``.

@@ -9,7 +9,7 @@ set size(latch_p)   {8 1 2}         ;# xm9 xm10
 set size(precharge) {0.5 0.15 1}    ;# xm11 xm12 xm13 xm14
 set size(sr_p)      {1 0.15 1}      ;# xm15 xm17 xm19 xm20 xm23 xm24
 set size(sr_n)      {0.5 0.15 1}    ;# xm16 xm18 xm21 xm22 xm25 xm26
-set size(load)      {1.41 185}      ;# xr1 xr2 res_high_po, width and length
+set size(load)      {1.41 179}      ;# xr1 xr2 res_high_po, width and length
 
 # drawing, in um
 

@@ -12,12 +12,12 @@ C {devices/opin.sym} -400 400 0 0 {name=p5 lab=dec}
 C {devices/iopin.sym} -400 500 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} -400 600 0 0 {name=p7 lab=vss}
 T {preamplifier} 0 -380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 100 -200 0 0 {name=R1 W=1.41 L=185 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 100 -200 0 0 {name=R1 W=1.41 L=179 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 100 -230 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 100 -170 0 0 {name=l2 sig_type=std_logic lab=pre_n}
 C {devices/lab_pin.sym} 80 -200 0 0 {name=l3 sig_type=std_logic lab=vss}
-T {gm R near 9.5 at tt and 7.3 at ff_hot, 1.41 um wide to halve its mismatch} 170 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 500 -200 0 0 {name=R2 W=1.41 L=185 model=res_high_po spiceprefix=X mult=1}
+T {gm R near 10 at tt and 7.6 at ff_hot, 1.41 um wide to halve its mismatch; 179 um because the drawn six segments add 3 % in contact heads} 170 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 500 -200 0 0 {name=R2 W=1.41 L=179 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 500 -230 0 0 {name=l4 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 500 -170 0 0 {name=l5 sig_type=std_logic lab=pre_p}
 C {devices/lab_pin.sym} 480 -200 0 0 {name=l6 sig_type=std_logic lab=vss}
@@ -26,7 +26,7 @@ C {devices/lab_pin.sym} 120 170 0 0 {name=l7 sig_type=std_logic lab=casc_n}
 C {devices/lab_pin.sym} 120 230 0 0 {name=l8 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 80 200 0 0 {name=l9 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 120 200 0 0 {name=l10 sig_type=std_logic lab=vss}
-T {weak inversion for tail headroom at 0.6 V, 55 um2 sets the offset at an input capacitance near 0.2 pF} 170 180 0 0 0.2 0.2 {}
+T {weak inversion for tail headroom at 0.6 V, 110 um2 sets the offset at an input capacitance near 0.3 pF} 170 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 200 0 0 {name=M2 L=0.5 W=220 nf=22 mult=1 ad=31.9 as=34.8 pd=242.2 ps=264.6 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 520 170 0 0 {name=l11 sig_type=std_logic lab=casc_p}
 C {devices/lab_pin.sym} 520 230 0 0 {name=l12 sig_type=std_logic lab=tail}
@@ -61,7 +61,7 @@ C {devices/lab_pin.sym} 1020 370 0 0 {name=l31 sig_type=std_logic lab=int_n}
 C {devices/lab_pin.sym} 1020 430 0 0 {name=l32 sig_type=std_logic lab=sa_tail}
 C {devices/lab_pin.sym} 980 400 0 0 {name=l33 sig_type=std_logic lab=pre_n}
 C {devices/lab_pin.sym} 1020 400 0 0 {name=l34 sig_type=std_logic lab=vss}
-T {L = 1 for matching, 4 um2 keeps the kick-back on the preamplifier low} 1070 380 0 0 0.2 0.2 {}
+T {L = 1 for matching, 8 um2 against the latch share of the offset} 1070 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 400 0 0 {name=M6 L=1 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 370 0 0 {name=l35 sig_type=std_logic lab=int_p}
 C {devices/lab_pin.sym} 1420 430 0 0 {name=l36 sig_type=std_logic lab=sa_tail}
@@ -83,7 +83,7 @@ C {devices/lab_pin.sym} 1020 30 0 0 {name=l47 sig_type=std_logic lab=sa_n}
 C {devices/lab_pin.sym} 1020 -30 0 0 {name=l48 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l49 sig_type=std_logic lab=sa_p}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l50 sig_type=std_logic lab=vdd}
-T {turns on after the nmos pair has decided, 4 um2 for ff_hot where it counts more} 1070 -20 0 0 0.2 0.2 {}
+T {turns on after the nmos pair has decided, 8 um2 for ff_hot where it counts more} 1070 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=M10 L=1 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 30 0 0 {name=l51 sig_type=std_logic lab=sa_p}
 C {devices/lab_pin.sym} 1420 -30 0 0 {name=l52 sig_type=std_logic lab=vdd}
