@@ -18,9 +18,9 @@ set size(xm33)  {0.9 1 1}
 set size(xm34)  {1 2 1}
 set size(xm35)  {1 2 1}
 set size(xm36)  {0.6 1 1}
-set size(xm11)  {3 0.15 1}
+set size(xm11)  {6 0.15 1}
 set size(xm12)  {0.42 0.15 1}
-set size(xm13)  {1.5 0.15 1}
+set size(xm13)  {3 0.15 1}
 set size(xm14)  {7.5 0.15 1}
 set size(xm15)  {3.5 0.15 1}
 set size(xm37)  {4 0.15 1}
@@ -28,9 +28,9 @@ set size(xm16)  {15 0.15 1}
 set size(xm17)  {1 0.15 1}
 set size(xm18)  {8 0.15 1}
 set size(inv)   {{0.84 0.15 1} {0.42 0.15 1}}      ;# xm19..xm24, pmos then nmos
-set size(cres)  {25.45 4}       ;# side, units
-set size(cga)   8.79
-set size(cgc)   6.17
+set size(cres)  {24.8 4}       ;# side, units
+set size(cga)   8.3
+set size(cgc)   5.48
 set size(cout)  19.85
 
 drc off
@@ -90,6 +90,7 @@ proc unit {name device x y args} {
 proc mos {name device w l nf args} {
     lassign [make $name $device w $w l $l nf $nf {*}$args] width height
     set pitch [expr {$nf > 1 && $l < 0.185 ? 0.48 : $l + 0.29}]
+    if {[dict exists $args gate_to_diffcont]} { set pitch [expr {$l + 2.0 * [dict get $args gate_to_diffcont]}] }
     set gate [expr {$w / 2.0 + ([string match p* $device] ? 0.32 : 0.275)}]
     # with gate contacts on one side only, the generator centres the guard ring, not the channel
     set shift [expr {[string match p* $device] ? 0.18 : 0.155}]
@@ -412,8 +413,8 @@ for {set j 0} {$j < $nf} {incr j} {
         via via1 $x $y
     }
 }
-set xgate [expr {$ringl - 2.0}]
-strap $yg $xgate [expr {[finger row1 [expr {$nf - 1}]] + $stub}] 0.3
+set xrise [expr {$x0 - 4.0}]
+strap $yg $xrise [expr {[finger row1 [expr {$nf - 1}]] + $stub}] 0.3
 strap $yr [expr {[finger row1 0] - $stub}] [expr {$ringr + 1.0}] 0.3
 
 # pair straps
@@ -532,8 +533,10 @@ via via2 $chx(out) $yout
 
 # bl runs along the tops of the switch columns, and out and fb along their bottoms, clear of the gate lines.
 
-sized xm11 pfet_01v8 $size(xm11) 1 topc 0 viadrn +40 viasrc -40 diffcov 60
-sized xm12 nfet_01v8 $size(xm12) 1 topc 0
+# Any bl to out capacitance adds to the feedback capacitor, so the reset gate has short contacts
+# set 0.3 um off the poly, which leaves room for a shield over each gate.
+sized xm11 pfet_01v8 $size(xm11) 1 topc 0 viadrn 20 viasrc 20 diffcov 20 gate_to_diffcont 0.3
+sized xm12 nfet_01v8 $size(xm12) 1 topc 0 gate_to_diffcont 0.3
 foreach name {xm18 xm13 xm37 xm14 xm15 xm16} { sized $name pfet_01v8 $size($name) 1 topc 0 }
 lassign $size(inv) pinv ninv
 foreach name {xm19 xm21 xm23} { sized $name pfet_01v8 $pinv 1 topc 0 }
@@ -579,17 +582,19 @@ erase nwell
 
 # bl
 set ybl [expr {[coltop xm11] - 0.35}]
-tap xm11 1 $ybl
+set ybridge [expr {$ysw + 0.35}]
+set xbl [ring xm11 right]
+hbar m1 [middle xm11] [column xm11 1] $xbl 0.23
+vbar m1 $xbl [middle xm11] $ybridge 0.23
+via via1 $xbl $ybl
+via via1 $xbl $ybridge
 foreach name {xm13 xm37} { tap $name 0 $ybl; tap $name 1 $ybl }
 tap xm14 0 $ybl
-strap $ybl [column xm11 1] [column xm14 0] 0.32
+strap $ybl $xbl [column xm14 0] 0.32
 foreach name {xm13 xm37} { hbar m1 $ybl [column $name 0] [column $name 1] 0.32 }
-set ybridge [expr {$ysw + 0.35}]
-foreach name {xm12 xm11} {
-    vbar m1 [column $name 1] [expr {[coltop $name] - 0.2}] $ybridge 0.23
-    via via1 [column $name 1] $ybridge
-}
-strap $ybridge [column xm12 1] [column xm11 1] 0.3
+vbar m1 [column xm12 1] [expr {[coltop xm12] - 0.2}] $ybridge 0.23
+via via1 [column xm12 1] $ybridge
+strap $ybridge [column xm12 1] $xbl 0.3
 via via2 [get xm13 x] $ybl
 set ytop [expr {$ysw + 2.6}]
 trunk [get xm13 x] $ybl $ytop
@@ -598,12 +603,13 @@ trunk [get xm13 x] $ybl $ytop
 set xov [expr {$xend + 1.0}]
 set xcv [expr {$xend + 2.0}]
 set yo [expr {[colbottom xm11] + 0.3}]
-tap xm11 0 $yo
+set xout [ring xm11 left]
+hbar m1 [middle xm11] [column xm11 0] $xout 0.23
+vbar m1 $xout [middle xm11] $yo 0.23
+via via1 $xout $yo
 tap xm18 1 $yo
-strap $yo $xov [column xm11 0] 0.3
-tap xm12 0 [middle xm12]
-tap xm18 1 [middle xm12]
-strap [middle xm12] [column xm18 1] [column xm12 0] 0.3
+strap $yo $xov $xout 0.3
+hbar m1 [middle xm12] [column xm18 1] [column xm12 0] 0.23
 via via2 $xov $yo
 trunk $xov $yout $yo
 via via2 $xov $yout
@@ -639,6 +645,15 @@ set xriser [expr {$cx(9) + 3.2}]
 hbar m4 [middle xm17] [column xm17 1] $xriser 0.6
 via via4 $xriser [middle xm17]
 vbar m5 $xriser [expr {$yfbw - 0.8}] [expr {[middle xm17] + 0.8}] 1.6
+
+# shields over the reset gates, tied to their rings
+foreach name {xm11 xm12} {
+    set x [get $name x]
+    set low [expr {[colbottom $name] + 0.1}]
+    vbar li $x $low [ring $name top] 0.17
+    vbar m1 $x $low [ring $name top] 0.14
+    via mcon $x [ring $name top]
+}
 
 # gate lines
 gates xm18 bottom $tline(rst_b)
@@ -699,6 +714,8 @@ via via2 $xt12 [ring xm12 bottom]
 trunk $xt12 $ynrail [ring xm12 bottom]
 via via2 $xt12 $ynrail
 hbar m2 $ynrail $xt12 [expr {$xend + 4.5}] 0.6
+# vss bar between the bl bridge and the out strap
+hbar m2 [ring xm12 bottom] [expr {[left xm12] + 0.3}] [expr {$xout + 0.6}] 0.3
 
 # load capacitors
 
@@ -784,6 +801,18 @@ trunk $xvd $yvdd $yvdds 0.6
 via via2 $xvd $yvdd
 via via2 $xvd $yvdds
 
+# gate brought up beside bl, where the column joins them
+set yrun [expr {$ytop - 0.5}]
+set xpin [expr {[get xm13 x] - 0.6}]
+via via2 $xrise $yg
+via via3 $xrise $yg
+pad m3 $xrise $yg 0.3 0.3
+vbar m4 $xrise $yg $yrun 0.3
+via via3 $xrise $yrun
+hbar m3 $yrun $xrise $xpin 0.3
+# vdd strip under the run shields it from out and the switch gates
+hbar m3 $yvdds [expr {$xov - 1.0}] [expr {$xpin - 0.2}] 0.3
+
 # ports
 proc port {name layer x y} {
     box values [snapv $x]um [snapv $y]um [snapv $x]um [snapv $y]um
@@ -795,7 +824,7 @@ port vbp m2 [expr {$xport + 0.2}] $track(0)
 port vcp m2 [expr {$xport + 0.2}] $track(1)
 port vbn m2 [expr {$xport + 0.2}] $track(3)
 port vcn m2 [expr {$xport + 0.2}] $track(5)
-port gate m2 [expr {$xgate + 0.2}] $yg
+port gate m3 [expr {$xpin - 0.2}] $yrun
 port ref m2 [expr {$ringr + 0.8}] $yr
 port out m2 [expr {$xch + 0.2}] $yout
 port bl m3 [get xm13 x] [expr {$ytop - 0.2}]

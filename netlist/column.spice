@@ -36,9 +36,8 @@ xrows5 bl plate_lo rows8
 xrows6 bl plate_lo rows8
 xrows7 bl plate_lo rows8
 
-* wire estimate, 64 rows of metal 3 at about 0.8 fF a row, and 10 fF for the link
-* between the drawn csa's bl and gate pins, which sit about 110 um apart
-cwire bl vss 60f
+* wire estimate, 64 rows of metal 3 at about 0.8 fF a row
+cwire bl vss 50f
 
 .ends bitline
 

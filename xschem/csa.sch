@@ -86,19 +86,19 @@ C {devices/lab_pin.sym} 400 1000 0 0 {name=l43 lab=n1}
 C {devices/lab_pin.sym} 440 1000 0 1 {name=l44 lab=vss}
 T {mirror sink} 360 1045 0 0 0.2 0.2 {}
 T {reset, hold and range switches} 780 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 0 0 0 {name=M11 L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 840 0 0 0 {name=M11 L=0.15 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 30 0 1 {name=l45 lab=bl}
 C {devices/lab_pin.sym} 860 -30 0 1 {name=l46 lab=out}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l47 lab=rst_b}
 C {devices/lab_pin.sym} 860 0 0 1 {name=l48 lab=vdd}
-T {reset PMOS, sets Ron at 1.15 V, 7 kOhm at ss_cold for less channel charge} 780 45 0 0 0.2 0.2 {}
+T {reset PMOS, sets Ron at 1.15 V, 3.7 kOhm at ss_cold; half the width leaves more of the last count in the next cycle} 780 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 200 0 0 {name=M12 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 170 0 1 {name=l49 lab=bl}
 C {devices/lab_pin.sym} 860 230 0 1 {name=l50 lab=out}
 C {devices/lab_pin.sym} 820 200 0 0 {name=l51 lab=rst}
 C {devices/lab_pin.sym} 860 200 0 1 {name=l52 lab=vss}
 T {reset NMOS, off near 1.15 V} 780 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 400 0 0 {name=M13 L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 840 400 0 0 {name=M13 L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 430 0 1 {name=l53 lab=bl}
 C {devices/lab_pin.sym} 860 370 0 1 {name=l54 lab=bl}
 C {devices/lab_pin.sym} 820 400 0 0 {name=l55 lab=rst}
@@ -167,7 +167,7 @@ C {devices/lab_pin.sym} 1240 1000 0 0 {name=l99 lab=wide}
 C {devices/lab_pin.sym} 1280 1000 0 1 {name=l100 lab=vss}
 T {fine feedback, 8 units of 20 fF, far plates on out} 1620 -120 0 0 0.2 0.2 {}
 T {wide feedback, 24 units} 2040 -120 0 0 0.2 0.2 {}
-T {reset load, 5.2 pF, in the loop only while rst = 1; more lowers the noise but leaves a tail of the last count in the next cycle at ss_cold} 2460 -120 0 0 0.2 0.2 {}
+T {reset load, 5.2 pF with the 0.26 pF that the drawn bottom plates add, in the loop only while rst = 1; more lowers the noise but leaves a tail of the last count in the next cycle at ss_cold} 2460 -120 0 0 0.2 0.2 {}
 T {gain boost of the PMOS cascode} 3300 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3360 0 0 0 {name=M25 L=1 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3380 30 0 1 {name=l1001 lab=dm}
@@ -205,7 +205,7 @@ C {devices/lab_pin.sym} 3340 1000 0 0 {name=l1023 lab=vbp}
 C {devices/lab_pin.sym} 3380 1000 0 1 {name=l1024 lab=vdd}
 T {load, 1.7 uA from the folding bias} 3300 1045 0 0 0.2 0.2 {}
 T {the input stage is common gate because f2 sits too close to vdd for an NMOS pair at ss_cold} 3300 1200 0 0 0.2 0.2 {}
-T {ga decoupling, 0.2 pF, so that Cgs of M6 does not drag ga along with f2; more leaves a tail of the reset step in the next cycle at ff_hot} 3300 1540 0 0 0.2 0.2 {}
+T {ga decoupling, 0.16 pF with its drawn wiring, so that Cgs of M6 does not drag ga along with f2; more leaves a tail of the reset step in the next cycle at ff_hot} 3300 1540 0 0 0.2 0.2 {}
 T {gain boost of the NMOS cascode} 3720 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3780 0 0 0 {name=M31 L=1 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3800 -30 0 1 {name=l2021 lab=dp}
@@ -242,7 +242,7 @@ C {devices/lab_pin.sym} 3800 1030 0 1 {name=l2042 lab=vss}
 C {devices/lab_pin.sym} 3760 1000 0 0 {name=l2043 lab=vbn}
 C {devices/lab_pin.sym} 3800 1000 0 1 {name=l2044 lab=vss}
 T {load, 1.4 uA from the tail bias} 3720 1045 0 0 0.2 0.2 {}
-T {gc decoupling, 0.1 pF} 3720 1420 0 0 0.2 0.2 {}
+T {gc decoupling, 0.08 pF with its drawn wiring} 3720 1420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 1600 0 0 {name=M37 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 1630 0 1 {name=l3001 lab=bl}
 C {devices/lab_pin.sym} 860 1570 0 1 {name=l3002 lab=bl}
@@ -256,13 +256,13 @@ C {devices/lab_pin.sym} 1680 30 0 1 {name=lc1b lab=out}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 0 0 0 {name=CW[23:0] model=cap_mim_m3_1 W=3.01 L=3.01 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2100 -30 0 1 {name=lc2a lab=fbw}
 C {devices/lab_pin.sym} 2100 30 0 1 {name=lc2b lab=out}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2520 0 0 0 {name=CRES model=cap_mim_m3_1 W=25.45 L=25.45 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2520 0 0 0 {name=CRES model=cap_mim_m3_1 W=24.8 L=24.8 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 2520 -30 0 1 {name=lc3a lab=cres}
 C {devices/lab_pin.sym} 2520 30 0 1 {name=lc3b lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3300 1600 0 0 {name=CGA model=cap_mim_m3_1 W=8.79 L=8.79 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3300 1600 0 0 {name=CGA model=cap_mim_m3_1 W=8.3 L=8.3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3300 1570 0 1 {name=lc4a lab=ga}
 C {devices/lab_pin.sym} 3300 1630 0 1 {name=lc4b lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3720 1480 0 0 {name=CGC model=cap_mim_m3_1 W=6.17 L=6.17 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3720 1480 0 0 {name=CGC model=cap_mim_m3_1 W=5.48 L=5.48 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3720 1450 0 1 {name=lc5a lab=gc}
 C {devices/lab_pin.sym} 3720 1510 0 1 {name=lc5b lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4740 0 0 0 {name=COUT model=cap_mim_m3_1 W=19.85 L=19.85 MF=1 spiceprefix=X}
