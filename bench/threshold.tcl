@@ -128,11 +128,13 @@ if {[catch {
     select_range 1
     cycle 0 $ideal_zero
 
-    # the wide trips lie within 2 mV of the fine ones once the held resets
-    # are cancelled, so a 7 mV bracket takes four steps
+    # an 8 mV bracket takes four steps; at full scale on the extracted core
+    # the wide trip lay 1.1 to 3.3 mV below the fine one at ss_cold in 17 of
+    # 20 samples and more than 3.5 mV below in the other three, and at zero
+    # counts within 1.1 mV of it at every corner
     set wide [bisect::trips decide_wide \
-        [list [expr {$fine_full - 0.0035}] [expr {$fine_zero - 0.0035}]] \
-        [list [expr {$fine_full + 0.0035}] [expr {$fine_zero + 0.0035}]] $resolution high]
+        [list [expr {$fine_full - 0.0065}] [expr {$fine_zero - 0.004}]] \
+        [list [expr {$fine_full + 0.0015}] [expr {$fine_zero + 0.004}]] $resolution high]
 } message]} {
     ngspice::stop $spice
     puts stderr $message

@@ -22,8 +22,8 @@ set size(xm11)  {6 0.15 1}
 set size(xm12)  {0.42 0.15 1}
 set size(xm13)  {3 0.15 1}
 set size(xm14)  {7.5 0.15 1}
-set size(xm15)  {3.5 0.15 1}
-set size(xm37)  {4 0.15 1}
+set size(xm15)  {3.4 0.15 1}
+set size(xm37)  {4.1 0.15 1}
 set size(xm16)  {15 0.15 1}
 set size(xm17)  {1 0.15 1}
 set size(xm18)  {8 0.15 1}

@@ -110,12 +110,12 @@ C {devices/lab_pin.sym} 860 570 0 1 {name=l58 lab=fb}
 C {devices/lab_pin.sym} 820 600 0 0 {name=l59 lab=hold}
 C {devices/lab_pin.sym} 860 600 0 1 {name=l60 lab=vdd}
 T {hold switch, PMOS at 1.15 to 1.53 V, 3 kOhm at ss_cold, small for less channel charge} 780 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 800 0 0 {name=M15 L=0.15 W=3.5 nf=1 mult=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 840 800 0 0 {name=M15 L=0.15 W=3.4 nf=1 mult=1 ad=0.986 as=0.986 pd=7.38 ps=7.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 830 0 1 {name=l61 lab=fb}
 C {devices/lab_pin.sym} 860 770 0 1 {name=l62 lab=fb}
 C {devices/lab_pin.sym} 820 800 0 0 {name=l63 lab=hold_b}
 C {devices/lab_pin.sym} 860 800 0 1 {name=l64 lab=vdd}
-T {dummy on fb, where the held charge sits; under half because fb gets under half of the M14 charge as hold opens} 780 845 0 0 0.2 0.2 {}
+T {dummy on fb, where the held charge sits; under half because fb gets under half of the M14 charge as hold opens, trimmed on the extracted core} 780 845 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 1000 0 0 {name=M16 L=0.15 W=15 nf=1 mult=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 1030 0 1 {name=l65 lab=fb}
 C {devices/lab_pin.sym} 860 970 0 1 {name=l66 lab=fbw}
@@ -243,7 +243,7 @@ C {devices/lab_pin.sym} 3760 1000 0 0 {name=l2043 lab=vbn}
 C {devices/lab_pin.sym} 3800 1000 0 1 {name=l2044 lab=vss}
 T {load, 1.4 uA from the tail bias} 3720 1045 0 0 0.2 0.2 {}
 T {gc decoupling, 0.08 pF with its drawn wiring} 3720 1420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 1600 0 0 {name=M37 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 840 1600 0 0 {name=M37 L=0.15 W=4.1 nf=1 mult=1 ad=1.189 as=1.189 pd=8.78 ps=8.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 1630 0 1 {name=l3001 lab=bl}
 C {devices/lab_pin.sym} 860 1570 0 1 {name=l3002 lab=bl}
 C {devices/lab_pin.sym} 820 1600 0 0 {name=l3003 lab=hold_b}
