@@ -96,9 +96,100 @@ Each res_high_po load is drawn as six segments, whose five extra contact heads a
 Memory of the previous cycle on the extracted core
 --------------------------------------------------
 
-With the threshold of each cycle at its own full-scale or zero level, as the threshold search sets it, count 8 after count 8 reads 1.3 mV below count 8 after count 0 at ss_cold on the extracted core (``history``), against 0.3 mV. With the comparator's schematic in place of its extraction the same run reads 0.33 mV, and with the former 110 um pair it reads 0.19 mV. The bitline is still 0.2 mV from its final value when reset opens after a full-scale cycle, and the comparator's cascode nodes, which carry 50 fF of wiring each in the layout, recover over hundreds of nanoseconds in the branch that turns off. This is not fixed. The row stays in ``signoff/pending`` with its figure, and the threshold search still sees one history.
+With the threshold of each cycle at its own full-scale or zero level, as the threshold search sets it, count 8 after count 8 read 1.3 mV below count 8 after count 0 at ss_cold with the extracted csa and comparator, against 0.3 mV. With the comparator's schematic in place of its extraction the same run read 0.33 mV. The bitline was still 0.2 mV from its final value when reset opened after a full-scale cycle, and the drawn comparator's cascode nodes, which carry 50 fF of wiring each, recover over hundreds of nanoseconds in the branch that turns off. With the extracted csa and the comparator's schematic (the column as signed off) the difference is 0.23 to 0.29 mV at tt, ss_cold and ff_hot and 0.44 mV at ff_hot_lowvdd, so the row stays in ``signoff/pending``, and the threshold search still sees one history.
+
+Extracted comparator in the column
+----------------------------------
+
+With the drawn comparator's extraction in the column, the sweep bench did not finish in 30 minutes at tt. A 1.5 us piece of it took 8.7 s with the comparator's schematic and did not finish in 300 s with its extraction, nor with trtol back at 7, gear integration, or the extraction's shorted dummy fingers and dummy resistor strips removed. Without the extraction's capacitors it took 73 s, still at about 23 Newton iterations a time point instead of 4, and its operating point needed gmin stepping. The crawl comes where the threshold lies far from ``out``, so the fine and threshold benches, whose thresholds sit near the output, ran normally. The cause is not found. The comparator is signed off in its own configuration (DRC, LVS and its clocked decisions on the extraction at four corners), and the column keeps its schematic until then.
 
 Csa gain at the top of the range
 --------------------------------
 
 At ff, 1.62 V, 85 C the csa's open-loop gain falls to 71 dB at ``out`` = 1.15 V and 68 dB at 1.17 V, against 80 dB (``csa_op``), while it stays above 86 dB from 0.62 to 0.9 V. The corner is new in the lock. The fine and wide linearity at that corner are 0.005 and 0.06 count, so the loss sits at the zero-count end of the range. It is not fixed yet and is listed in ``signoff/pending``.
+
+Crossings
+---------
+
+The shortest bench of each block was run once outside CI at the crossings of the supply, temperature and passive ranges, with ``make crossings`` (``crossings/crossings.toml``, the column with the extracted csa and the comparator's schematic, at commit 54999b2). Every corner below passes every row of these benches except the project's fine step row at ff with high passives and the memory row at ff_hot_lowvdd, both listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss, 1.62 V, 0 C
+     - ss, 1.98 V, 0 C
+     - ss, 1.62 V, 0 C, passives low
+     - ff, 1.98 V, 85 C, passives high
+     - ff, 1.62 V, 85 C, passives low
+   * - fine decisions (of 18)
+     - 18
+     - 18
+     - 18
+     - 18
+     - 18
+   * - fine integral nonlinearity (count)
+     - 0.0015
+     - 0.0018
+     - 0.0011
+     - 0.0052
+     - 0.0053
+   * - fine step (mV a count)
+     - 62.38
+     - 62.38
+     - 62.45
+     - 61.90
+     - 62.27
+   * - phase margin, wide and reset (deg)
+     - 73.6, 86.8
+     - 72.4, 86.8
+     - 73.1, 85.9
+     - 78.0, 86.1
+     - 78.3, 84.1
+   * - bias start-up ratio
+     - 1.00
+     - 1.00
+     - 1.00
+     - 1.00
+     - 1.00
+   * - decision noise at 85 C (mV)
+     - 1.30
+     - 1.31
+     - 1.44
+     - 1.18
+     - 1.40
+   * - comparator gain, tail Vds (mV), decisions
+     - 9.2, 138, 8
+     - 9.3, 141, 8
+     - 7.8, 138, 8
+     - 9.9, 246, 8
+     - 7.4, 242, 8
+   * - reset, hold, wide, park switch (kOhm)
+     - 3.8, 3.1, 1.1, 1.0
+     - 5.4, 4.5, 1.4, 0.8
+     - 3.8, 3.1, 1.1, 1.0
+     - 1.3, 1.1, 0.5, 0.8
+     - 1.3, 1.0, 0.5, 1.0
+   * - synapse plate_hi gate (kOhm), plate settling (ns)
+     - 8.8, 3.1
+     - 1.8, 1.4
+     - 8.8, 2.7
+     - 1.5, 1.4
+     - 3.7, 1.9
+   * - held-reset step (mV)
+     - 0.14
+     - 0.23
+     - 0.16
+     - 0.19
+     - 0.00
+   * - previous cycle (mV)
+     - -0.18
+     - -0.11
+     - -0.27
+     - -0.21
+     - -0.44
+
+200-sample threshold record
+---------------------------
+
+``make mismatch`` ran the threshold search with 200 fixed seeds at ff_hot_lowvdd on 2026-12-24, at commit a6fafe5 with every block as its schematic. No sample left its bracket. The threshold error, |mean| plus 3 sigma, is 8.96 mV in the fine range at full scale (mean +2.59 mV, sigma 2.12 mV), 7.65 mV in the wide range (+1.33, 2.11), 7.23 mV at zero counts in the fine range (+1.18, 2.02) and 6.84 mV after four vectors of zero (+0.81, 2.01), against 12 mV. The run took 346 CPU-minutes on 4 cores.
