@@ -193,3 +193,8 @@ The shortest bench of each block was run once outside CI at the crossings of the
 ---------------------------
 
 ``make mismatch`` ran the threshold search with 200 fixed seeds at ff_hot_lowvdd on 2026-12-24, at commit a6fafe5 with every block as its schematic. No sample left its bracket. The threshold error, |mean| plus 3 sigma, is 8.96 mV in the fine range at full scale (mean +2.59 mV, sigma 2.12 mV), 7.65 mV in the wide range (+1.33, 2.11), 7.23 mV at zero counts in the fine range (+1.18, 2.02) and 6.84 mV after four vectors of zero (+0.81, 2.01), against 12 mV. The run took 346 CPU-minutes on 4 cores.
+
+Zero-count rows at the typical corner alone
+-------------------------------------------
+
+With their corner lists removed, so that they would follow the lock's four corners, the zero-count threshold rows were judged at tt alone in the sign-off run at commit 7710298, because a row with samples and no corners runs its mismatch at the typical corner. They and the margin rows now list all four corners. The figures of that run at the other corners were read from its sample logs: 6.34, 7.49 and 6.57 mV in the fine range and 6.39, 6.78 and 6.09 mV in the wide range at ss_cold, ff_hot and ff_hot_lowvdd.

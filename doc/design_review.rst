@@ -85,13 +85,13 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R15
      - Decision noise of 1.48 mV at ff_hot against 1.5 mV.
      - costs margin
-     - Output load of 0.8 pF, and capacitances taken in the circuit. The 1.40 mV target is not met (1.42 mV at ff_hot).
-     - ``noise`` at four corners; the target is listed in ``signoff/pending``
+     - Output load of 0.8 pF, reset load and boost decoupling traded against the memory of R16. The 1.40 mV target is not met: 1.42 mV at ff_hot on the extracted csa, 1.44 mV at the crossing of ss with low passives. Per-device .noise gives the input pair a third of the reset sample.
+     - ``noise`` at four corners; the stretch row ``decision_noise_margin`` prints the 1.40 mV target
    * - R16
      - Count 8 after count 8 read 0.8 to 1.4 mV below count 8 after count 0, and the threshold search sees one history.
      - costs margin
-     - Lighter boost decoupling and a 5.2 pF reset load, traded against each other and against the noise.
-     - ``history`` (row ``previous_cycle``, 0.3 mV, every corner)
+     - Lighter boost decoupling and a 5.2 pF reset load, traded against each other and against the noise. Not met on the extracted csa: 0.44 mV at ff_hot_lowvdd.
+     - ``history`` (row ``previous_cycle``, 0.3 mV, every corner), listed in ``signoff/pending``
    * - R17
      - The sigma of 20 samples is itself uncertain by about 16 %.
      - hides a failing row
@@ -100,8 +100,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R18
      - CI took 154 CPU-minutes, 129 of them in the threshold search at 129 s a sample, before the fourth corner, the layouts, the model and the flow.
      - breaks CI
-     - The threshold search runs as one transient with a stop in each reset, and the wide search takes a 7 mV bracket.
-     - the CI log
+     - The threshold search runs as one transient with a stop in each reset (46 cycles a sample against about 75), at trtol 15 and a 10 ns print step, which gave the same trips. The comparator's offset rows run at their worst corner alone.
+     - the CI log (CPU time in the README)
    * - R19
      - csa.sch placed about 400 unit capacitors one by one.
      - style
@@ -110,18 +110,18 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R20
      - The project's zero-count threshold rows listed three corners.
      - hides a failing row
-     - Those rows name no corners, so they run at all four.
+     - Those rows list all four corners. A row with samples and no corners runs its mismatch at the typical corner alone, so naming no corners is not enough.
      - ``threshold`` (rows ``threshold_error_fine_zero`` and ``threshold_error_wide_zero``)
    * - R21
      - The noise and csa_op benches read device values through device probes, which an extracted netlist does not keep.
      - breaks a binding row once drawn
-     - The noise bench takes the bitline and gate capacitances from currents through 0 V sources in series with the bitline and the gate pin, and one unit capacitor for Cf.
-     - ``noise``
+     - The noise bench takes the bitline and gate capacitances from currents through 0 V sources in series with the bitline and the gate pin, and one unit capacitor for Cf. The input device's report runs on the csa's schematic in a configuration of its own.
+     - ``noise`` on the extracted csa; ``csa_op`` in ``signoff/review.toml``
    * - R22
      - Capacitance that the layout puts between ``out`` and the summing node adds to Cf uncancelled.
      - costs margin
-     - Row on the fine step at every corner.
-     - ``fine`` (row ``fine_step``)
+     - The reset gate is drawn with its bl and out straps leaving on opposite sides and a grounded shield over its gate, for 0.02 fF from ``out`` to ``bl`` and ``gate``. The feedback units' own top-plate straps (0.32 fF a unit) are matched by the same estimate on every bitline unit. Row on the fine step at every corner.
+     - ``fine`` (row ``fine_step``, listed in ``signoff/pending`` at 62.249 mV at ss_cold)
    * - R23
      - A circuit fault patched into a drawn block's schematic reaches no column bench once the block has a layout key.
      - breaks a fault check

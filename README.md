@@ -22,49 +22,68 @@ A count is one synapse whose input and weight bits are both set. Its plate rises
 
 ## Results
 
-Every figure below is from the schematic netlists (transistors, junction areas, estimated bitline wire) in ngspice, made by the sign-off run of `make check` on 2026-12-23 at commit 3a9df66. Nothing is extracted from layout yet, and the real-number model is not written yet. Rows that are not met, and parts not built, are listed in `signoff/pending`. Threshold errors are |mean| + 3 sigma of 20 fixed-seed mismatch samples, referred to the integrator output.
+The column is signed off with the csa simulated from its extracted layout (capacitance only) and the synapses, the bias cell, the comparator and the control logic as transistor-level schematics with junction areas and estimated wire loads. The comparator is drawn and passes DRC, LVS and its own clocked decisions on its extraction, but the column keeps its schematic, because ngspice crawls through the extracted comparator when the threshold lies far from the output (`doc/design_notes.rst`). The input device's operating point is reported from the csa's schematic. The real-number model is not written yet. Rows that are not met, and parts not built, are listed in `signoff/pending`. Threshold errors are |mean| + 3 sigma of 20 fixed-seed mismatch samples, referred to the integrator output.
 
-| Figure | Limit | tt | ss_cold | ff_hot | Source |
-|---|---|---|---|---|---|
-| threshold error, fine, full scale | 12 mV | 7.31 mV | 6.77 mV | 10.00 mV | schematic, 20 samples |
-| threshold error, wide, full scale | 12 mV | 7.18 mV | 7.55 mV | 11.53 mV | schematic, 20 samples |
-| threshold error, fine, zero counts | 12 mV | 6.99 mV | 9.01 mV | 8.87 mV | schematic, 20 samples |
-| threshold error, wide, four vectors of zero | 12 mV | 7.24 mV | 6.93 mV | 11.37 mV | schematic, 20 samples |
-| fine decisions, half a count either side | 18 | 18 | 18 | 18 | schematic |
-| fine decisions, all ten thresholds | 90 | 90 | | | schematic |
-| fine integral nonlinearity | 0.2 count | 0.0016 | 0.0032 | 0.0008 | schematic |
-| wide integral nonlinearity, 0 to 32 counts | 0.5 count | 0.066 | 0.047 | 0.144 | schematic |
-| phase margin, wide range, worst of three output levels | 55 deg | 77.9 | 77.9 | 77.6 | schematic |
-| phase margin, reset, worst of hold open and closed | 55 deg | 90.2 | 93.1 | 86.5 | schematic |
-| bias start-up, worst branch 5 us after the ramp over its value 50 us later | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | schematic |
-| noise at the decision, 85 C, estimate from .noise | 1.5 mV | 1.36 | 1.25 | 1.48 | schematic |
-| supply power, 2 MHz | 0.6 mW | 0.394 | | | schematic |
-| csa open-loop gain, worst over the output range | 80 dB | 90.0 | 84.6 | 89.8 | schematic |
-| csa input device inversion coefficient | 3 or more | 8.53 | 8.59 | 8.46 | schematic |
-| csa input Cgs / Cdet | 0.25 to 0.45 | 0.292 | 0.294 | 0.288 | schematic |
-| comparator offset at 0.65 V, \|mean\| + 3 sigma | 4.5 mV | 4.22 | 4.11 | 4.70 | schematic, 20 samples |
-| comparator preamplifier gain, worst input level | 4 | 8.9 | 9.7 | 7.3 | schematic |
+Figures are from the clean-clone run of `.ci/run` (`make check`) on 2026-12-24 at commit 7710298, on 8 cores. The column columns are the extracted csa with schematic synapses, bias, comparator and logic; the input-device rows are from the csa's schematic.
 
-The stretch rows of 6 mV threshold error are not met at any corner. The comparator's offset row is the project's own budget, and it is missed at ff_hot.
+| Figure | Limit | tt | ss_cold | ff_hot | ff_hot_lowvdd | Source |
+|---|---|---|---|---|---|---|
+| threshold error, fine, full scale | 12 mV | 7.32 mV | 7.28 mV | 9.01 mV | 8.69 mV | extracted csa, 20 samples |
+| threshold error, wide, full scale | 12 mV | 6.41 mV | 5.53 mV | 8.42 mV | 7.92 mV | extracted csa, 20 samples |
+| threshold error, fine, zero counts | 12 mV | 5.75 mV | 6.34 mV | 7.49 mV | 6.57 mV | extracted csa, 20 samples |
+| threshold error, wide, four vectors of zero | 12 mV | 5.37 mV | 6.39 mV | 6.78 mV | 6.09 mV | extracted csa, 20 samples |
+| fine decisions, half a count either side | 18 | 18 | 18 | 18 | 18 | extracted csa |
+| fine decisions, all ten thresholds | 90 | 90 | | | | extracted csa |
+| fine integral nonlinearity | 0.2 count | 0.0021 | 0.0040 | 0.0017 | 0.0053 | extracted csa |
+| wide integral nonlinearity, 0 to 32 counts | 0.5 count | 0.046 | 0.034 | 0.057 | 0.036 | extracted csa |
+| fine step (project row 62.25 to 62.75 mV) | | 62.33 mV | 62.249 mV | 62.30 mV | 62.27 mV | extracted csa |
+| phase margin, wide range, worst of three output levels | 55 deg | 75.7 | 74.9 | 76.8 | 78.3 | extracted csa |
+| phase margin, reset, worst of hold open and closed | 55 deg | 86.7 | 87.4 | 84.8 | 84.1 | extracted csa |
+| bias start-up, worst branch 5 us after the ramp over its value 50 us later | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | 1.00 | schematic |
+| noise at the decision, 85 C, estimate from .noise | 1.5 mV | 1.29 | 1.18 | 1.43 | 1.40 | extracted csa |
+| supply power, 2 MHz | 0.6 mW | 0.394 | | | | extracted csa |
+| step of each held reset (project row 0.3 mV) | | 0.16 mV | 0.12 mV | 0.19 mV | 0.00 mV | extracted csa |
+| previous cycle, count 8 after 8 less 8 after 0 (project row 0.3 mV) | | -0.23 mV | -0.29 mV | -0.26 mV | -0.44 mV | extracted csa |
+| csa open-loop gain, worst over 0.62 to 1.17 V | 80 dB | 90.0 | 84.6 | 89.8 | 67.9 | csa schematic |
+| csa open-loop gain at 0.9 V | 80 dB | 92.6 | 90.8 | 92.6 | 88.8 | csa extraction alone |
+| csa input device inversion coefficient | 3 or more | 8.53 | 8.59 | 8.46 | 8.48 | csa schematic |
+| comparator offset at 0.65 V, \|mean\| + 3 sigma | 4.5 mV | | | 3.71 | | schematic, 20 samples |
+| comparator preamplifier gain, worst input level | 4 | 9.3 | 10.4 | 7.4 | 7.4 | schematic |
 
-Wall time of each run at one corner, one run a core, from the same sign-off run on 8 cores: threshold 129 s a sample (171 s at most, against a plan of 80 s), sweep 211 s, wide 66 s, fine 52 s, power 24 s, release 22 s, synapse_switches 17 s, range_change 14 s, comparator 8 s a sample, noise 7 s, stability 5 s, the others 3 s or less. The whole sign-off run takes about 19 minutes.
+The fine step, the previous-cycle row and the csa's gain at the top of the output range at ff_hot_lowvdd are not met and are listed in `signoff/pending` with their causes. The project's fine step row misses at ss_cold by 1.4 uV.
+
+The stretch rows of 6 mV threshold error are not met. The 200-sample record of `make mismatch` at ff_hot_lowvdd (schematic, commit a6fafe5, 2026-12-24) gives 8.96 mV in the fine range and 7.65 mV in the wide range at full scale, and 7.23 and 6.84 mV at zero counts.
+
+| Block | Area | Checks |
+|---|---|---|
+| csa | 139.0 x 106.7 um, 14830 um2 | DRC (KLayout and Magic), LVS, open-loop gain on the extraction at four corners, a planted layout fault caught by LVS |
+| comparator | 28.1 x 110.0 um, 3092 um2 | DRC (KLayout and Magic), LVS, clocked decisions on the extraction at four corners |
+
+![csa layout](doc/csa_layout.png) ![comparator layout](doc/comparator_layout.png)
+
+The whole `.ci/run` took 22 min 50 s on 8 cores and 172 CPU-minutes (user plus system), against a budget of 160. Most of it is the threshold search: 80 samples at about 100 s each with 8 runs sharing the machine, 46 column cycles a sample. The layout configurations take under a minute each.
 
 ## Use
 
-    make demo      # the whole column at tt, counts 0 to 8: output and decision of each
-    make check     # the Tcl tests, then signoff on every configuration, then signoff/pending
+    make demo       # the whole column at tt, counts 0 to 8: output and decision of each
+    make check      # the Tcl tests, then signoff on every configuration, then signoff/pending
+    make crossings  # outside CI: the shortest bench of each block at the crossings of the ranges
+    make mismatch   # outside CI: the threshold search with 200 fixed seeds at ff_hot_lowvdd
+    make pictures   # the layout pictures in doc/, drawn by KLayout
 
-`make` alone builds the leaf netlists from the xschem schematics and the control logic from its SystemVerilog (Yosys, then `scripts/write_spice.tcl` writes it as a subcircuit of kit cells). The tools are ngspice, xschem, Yosys, Tcl with tcllib, and the sign-off command `signoff`, which the project needs and does not contain. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending` with its reason.
+`make` alone builds the leaf netlists from the xschem schematics, the csa and comparator layouts from their Magic Tcl scripts (GDS in build/gds, never committed), and the control logic from its SystemVerilog (Yosys, then `scripts/write_spice.tcl` writes it as a subcircuit of kit cells). The tools are ngspice, xschem, Magic, Yosys, Tcl with tcllib, KLayout for the pictures, and the sign-off command `signoff`, which the project needs and does not contain. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending` with its reason.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf schematics and symbols: synapse, csa, bias, comparator |
+| layout/ | Magic Tcl scripts of the csa and the comparator, and the picture script |
 | netlist/ | column.spice, the column above the leaves |
 | rtl/ | column_control.sv |
 | bench/ | ngspice benches and the threshold search |
 | scripts/ | Tcl measurement procedures, the synthesis script and the netlist writer |
-| tests/ | tcltest cases for the scripts |
-| signoff/ | the locked limits, the configuration and the pending list |
-| doc/ | design review table and design notes |
+| tests/ | tcltest cases for the scripts, and the planted faults in tests/faults |
+| signoff/ | the locked limits, the column's configuration, the csa and comparator layout configurations, the schematic review configuration and the pending list |
+| crossings/ | the configuration of the crossings outside the locked corners |
+| doc/ | design review table, design notes and layout pictures |
