@@ -165,6 +165,30 @@ proc tie {name side x y} {
 proc strap {y x1 x2 {width 0.4}} { hbar m2 $y $x1 $x2 $width }
 proc trunk {x y1 y2 {width 0.4}} { vbar m3 $x $y1 $y2 $width }
 
+# straps of a folding row: the shared device between its two cascodes
+proc row_straps {level y rail x_rail shared casc_a casc_b nets} {
+    upvar $level at
+    global chx
+    lassign $nets supply left right node out
+    set h [expr {min([half $shared], [half $casc_a], [half $casc_b])}]
+    foreach net $nets k {0.8 0.4 0 -0.4 -0.8} { set at($net) [expr {$y + $k * $h}] }
+    for {set k 0} {$k <= [get $shared nf]} {incr k} {
+        tap $shared $k $at([expr {$k % 2 ? $supply : ($k % 4 ? $right : $left)}])
+    }
+    for {set k 0} {$k <= [get $casc_a nf]} {incr k} {
+        tap $casc_a $k $at([expr {$k % 2 ? $node : $left}])
+        tap $casc_b $k $at([expr {$k % 2 ? $out : $right}])
+    }
+    strap $at($supply) $x_rail [column $shared [expr {[get $shared nf] - 1}]]
+    trunk $x_rail $at($supply) $rail
+    via via2 $x_rail $at($supply)
+    via via2 $x_rail $rail
+    strap $at($left) [column $shared 0] $chx($left)
+    strap $at($right) [column $shared 2] $chx($right)
+    strap $at($node) [column $casc_a 1] $chx($node)
+    strap $at($out) [column $casc_b 1] $chx($out)
+}
+
 # amplifier devices
 
 sized fold pfet_01v8 $size(fold) 2
@@ -238,43 +262,11 @@ foreach name $rowp { tie $name top [get $name x] $yvdd }
 foreach name $rown { tie $name bottom [get $name x] $yvss }
 
 # pmos row straps
-set h [expr {min([half fold], [half xm5], [half xm6])}]
-foreach net {vdd f1 f2 n1 out} k {0.8 0.4 0 -0.4 -0.8} { set sy($net) [expr {$yp + $k * $h}] }
-for {set k 0} {$k <= [get fold nf]} {incr k} {
-    tap fold $k $sy([expr {$k % 2 ? "vdd" : ($k % 4 ? "f2" : "f1")}])
-}
-for {set k 0} {$k <= [get xm5 nf]} {incr k} {
-    tap xm5 $k $sy([expr {$k % 2 ? "n1" : "f1"}])
-    tap xm6 $k $sy([expr {$k % 2 ? "out" : "f2"}])
-}
 set xr [expr {[left fold] - 0.6}]
-strap $sy(vdd) $xr [column fold [expr {[get fold nf] - 1}]]
-trunk $xr $sy(vdd) $yvdd
-via via2 $xr $sy(vdd)
-via via2 $xr $yvdd
-strap $sy(f1) [column fold 0] $chx(f1)
-strap $sy(f2) [column fold 2] $chx(f2)
-strap $sy(n1) [column xm5 1] $chx(n1)
-strap $sy(out) [column xm6 1] $chx(out)
+row_straps sy $yp $yvdd $xr fold xm5 xm6 {vdd f1 f2 n1 out}
 
 # nmos row straps
-set h [expr {min([half sink], [half xm7], [half xm8])}]
-foreach net {vss s1 s2 n1 out} k {0.8 0.4 0 -0.4 -0.8} { set sn($net) [expr {$yn + $k * $h}] }
-for {set k 0} {$k <= [get sink nf]} {incr k} {
-    tap sink $k $sn([expr {$k % 2 ? "vss" : ($k % 4 ? "s2" : "s1")}])
-}
-for {set k 0} {$k <= [get xm7 nf]} {incr k} {
-    tap xm7 $k $sn([expr {$k % 2 ? "n1" : "s1"}])
-    tap xm8 $k $sn([expr {$k % 2 ? "out" : "s2"}])
-}
-strap $sn(vss) $xr [column sink [expr {[get sink nf] - 1}]]
-trunk $xr $yvss $sn(vss)
-via via2 $xr $sn(vss)
-via via2 $xr $yvss
-strap $sn(s1) [column sink 0] $chx(s1)
-strap $sn(s2) [column sink 2] $chx(s2)
-strap $sn(n1) [column xm7 1] $chx(n1)
-strap $sn(out) [column xm8 1] $chx(out)
+row_straps sn $yn $yvss $xr sink xm7 xm8 {vss s1 s2 n1 out}
 
 # main row gates
 set xport 0.8
