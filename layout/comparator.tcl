@@ -57,6 +57,16 @@ proc mcon {x y} {
     rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
 }
 
+# strip numbers of a row of fingers, even ones then odd ones
+proc strips {fingers} {
+    set even {}
+    set odd {}
+    for {set k 0} {$k <= $fingers} {incr k} {
+        if {$k % 2} {lappend odd $k} else {lappend even $k}
+    }
+    list $even $odd
+}
+
 # guard ring to a supply column on metal2
 proc feed {x y column} {
     mcon $x $y
@@ -262,11 +272,7 @@ set cascode_width [ring_width $cascode_finger $cascode_l $cascode_nf]
 set y_cascode [expr {$y_vdd - 0.8 - ($cascode_finger + 1.57)}]
 mos xm27 nfet_01v8_lvt [expr {-3.15 - $cascode_width}] $y_cascode $cascode_finger $cascode_l $cascode_nf
 mos xm28 nfet_01v8_lvt 3.15 $y_cascode $cascode_finger $cascode_l $cascode_nf
-set sources {}
-set drains {}
-for {set k 0} {$k <= $cascode_nf} {incr k} {
-    if {$k % 2} {lappend drains $k} else {lappend sources $k}
-}
+lassign [strips $cascode_nf] sources drains
 set y_casc [level xm27 0.22]
 set y_pre [level xm27 0.72]
 track xm27 $sources $y_casc -$col_casc
@@ -412,11 +418,7 @@ for {set k 0} {$k <= 2 * $latch_in_nf} {incr k} {
         lappend int_p $k
     }
 }
-set n_int {}
-set n_out {}
-for {set k 0} {$k <= $latch_n_nf} {incr k} {
-    if {$k % 2} {lappend n_out $k} else {lappend n_int $k}
-}
+lassign [strips $latch_n_nf] n_int n_out
 set y_t1 [level xm56 0.13]
 set y_t2 [level xm56 0.38]
 set y_t3 [level xm56 0.68]
