@@ -24,7 +24,7 @@ A count is one synapse whose input and weight bits are both set. Its plate rises
 
 The column is signed off with the csa simulated from its extracted layout (capacitance only) and the synapses, the bias cell, the comparator and the control logic as transistor-level schematics with junction areas and estimated wire loads. The comparator is drawn and passes DRC, LVS and its own clocked decisions on its extraction, but the column keeps its schematic, because ngspice crawls through the extracted comparator when the threshold lies far from the output (`doc/design_notes.rst`). The input device's operating point is reported from the csa's schematic. The real-number model is not written yet. Rows that are not met, and parts not built, are listed in `signoff/pending`. Threshold errors are |mean| + 3 sigma of 20 fixed-seed mismatch samples, referred to the integrator output.
 
-Figures are from the clean-clone run of `.ci/run` (`make check`) on 2026-12-24 at commit 7710298, on 8 cores. The column columns are the extracted csa with schematic synapses, bias, comparator and logic; the input-device rows are from the csa's schematic.
+Figures are from the clean-clone run of `.ci/run` (`make check`) on 2026-12-24 at commit 7710298, on 8 cores. Rows marked extracted csa come from the column with the extracted csa and the schematic synapses, bias, comparator and logic.
 
 | Figure | Limit | tt | ss_cold | ff_hot | ff_hot_lowvdd | Source |
 |---|---|---|---|---|---|---|
