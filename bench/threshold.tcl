@@ -15,7 +15,7 @@ set ideal_full [expr {$reference - 0.5}]
 set ideal_zero $reference
 set resolution 0.0005
 set period 500e-9
-set last_cycle 80
+set last_cycle 120
 
 # The whole search is one transient. It stops 50 ns into the reset of every
 # cycle, where the inputs, the threshold and the range for the next cycle are
@@ -46,7 +46,7 @@ rrange range_source range_wide 1k
 crange range_wide 0 1p
 vrst rst_source 0 pwl(0 0 300n 0 301n {vdd})
 rrst rst_source rst_n 1k
-.save v(act) v(act_valid)
+.save v(xcol.out) v(act) v(act_valid)
 .end"
 close $channel
 
@@ -58,7 +58,8 @@ proc level {text name} {
 }
 
 # runs the cycle that is stopped in its reset with count 0 or 8 and the given
-# threshold, and returns its act and act_valid
+# threshold, and returns its act and act_valid; the output just before the
+# decision is kept in ::out
 proc cycle {count threshold} {
     global spice cycle period supply last_cycle
     if {$cycle >= $last_cycle} {
@@ -67,12 +68,15 @@ proc cycle {count threshold} {
     ngspice::send $spice "alter vin dc = [expr {$count > 0 ? $supply : 0}]"
     ngspice::send $spice "alter vth dc = $threshold"
     set decided [expr {$cycle * $period + 495e-9}]
+    set sampled [expr {$cycle * $period + 418e-9}]
     incr cycle
     ngspice::send $spice "delete all"
     ngspice::send $spice "stop when time = [expr {$cycle * $period + 50e-9}]"
     ngspice::send $spice resume
     set text [ngspice::send $spice "meas tran act_sample find v(act) at=$decided"]
     append text \n [ngspice::send $spice "meas tran valid_sample find v(act_valid) at=$decided"]
+    append text \n [ngspice::send $spice "meas tran out_sample find v(xcol.out) at=$sampled"]
+    set ::out [ngspice::value $text out_sample]
     list [level $text act_sample] [level $text valid_sample]
 }
 
@@ -92,7 +96,11 @@ proc strobed {range decision} {
 # fine: count 8 against the full-scale threshold, then count 0 against the zero one
 proc decide_fine {thresholds} {
     lassign $thresholds full zero
-    list [strobed fine [cycle 8 $full]] [strobed fine [cycle 0 $zero]]
+    set decisions [list [strobed fine [cycle 8 $full]]]
+    set ::fine_out [list $::out]
+    lappend decisions [strobed fine [cycle 0 $zero]]
+    lappend ::fine_out $::out
+    return $decisions
 }
 
 # wide: four vectors of 8 counts, then four of none, act_valid on each fourth
@@ -102,10 +110,13 @@ proc decide_wide {thresholds} {
         cycle 8 $full
     }
     set decisions [list [strobed wide [cycle 8 $full]]]
+    set ::wide_out [list $::out]
     foreach vector {1 2 3} {
         cycle 0 $zero
     }
     lappend decisions [strobed wide [cycle 0 $zero]]
+    lappend ::wide_out $::out
+    return $decisions
 }
 
 if {[catch {
@@ -118,9 +129,12 @@ if {[catch {
     # open and one reset from it does not always settle the boost loops
     cycle 0 $ideal_zero
 
-    set fine [bisect::trips decide_fine \
-        [list [expr {$ideal_full - 0.016}] [expr {$ideal_zero - 0.016}]] \
-        [list [expr {$ideal_full + 0.016}] [expr {$ideal_zero + 0.016}]] $resolution high]
+    # fine trips lay 4 mV below to 7 mV above their ideal levels over the 80
+    # samples of the four corners in CI at commit 3e5e829, so the bracket
+    # leans upward; a trip beyond it moves the bracket
+    set fine [bisect::trips_near decide_fine \
+        [list [expr {$ideal_full - 0.006}] [expr {$ideal_zero - 0.006}]] \
+        [list [expr {$ideal_full + 0.010}] [expr {$ideal_zero + 0.010}]] $resolution high 3]
     lassign $fine fine_full fine_zero
 
     # one fine cycle at count 0 while the range change is taken, so that the
@@ -128,13 +142,18 @@ if {[catch {
     select_range 1
     cycle 0 $ideal_zero
 
-    # an 8 mV bracket takes four steps; at full scale on the extracted core
-    # the wide trip lay 1.1 to 3.3 mV below the fine one at ss_cold in 17 of
-    # 20 samples and more than 3.5 mV below in the other three, and at zero
-    # counts within 1.1 mV of it at every corner
-    set wide [bisect::trips decide_wide \
-        [list [expr {$fine_full - 0.0065}] [expr {$fine_zero - 0.004}]] \
-        [list [expr {$fine_full + 0.0015}] [expr {$fine_zero + 0.004}]] $resolution high]
+    # The comparator sees the same levels in both ranges, so its offset, the
+    # fine trip less the fine output, predicts each wide trip from the wide
+    # output. One pass reads the wide outputs, and the trips are then searched
+    # within 0.75 mV of their predictions, in a bracket that moves outward if
+    # a trip lies beyond it.
+    decide_wide [list $fine_full $fine_zero]
+    set predictions [lmap trip [list $fine_full $fine_zero] fine_out $::fine_out wide_out $::wide_out {
+        expr {$trip - $fine_out + $wide_out}
+    }]
+    set lows [lmap predicted $predictions {expr {$predicted - 0.00075}}]
+    set highs [lmap predicted $predictions {expr {$predicted + 0.00075}}]
+    set wide [bisect::trips_near decide_wide $lows $highs $resolution high 3]
 } message]} {
     ngspice::stop $spice
     puts stderr $message
@@ -144,6 +163,9 @@ ngspice::stop $spice
 
 lassign $wide wide_full wide_zero
 puts "cycles = $cycle"
+foreach name {wide_full wide_zero} trip $wide predicted $predictions {
+    puts [format "%s_prediction_mv = %.4f" $name [expr {1000 * ($trip - $predicted)}]]
+}
 puts [format "fine_error_mv = %.4f" [expr {1000 * ($fine_full - $ideal_full)}]]
 puts [format "wide_error_mv = %.4f" [expr {1000 * ($wide_full - $ideal_full)}]]
 puts [format "fine_zero_error_mv = %.4f" [expr {1000 * ($fine_zero - $ideal_zero)}]]

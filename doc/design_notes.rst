@@ -78,6 +78,8 @@ Threshold search cost
 
 The threshold search took 124 s a sample at ff_hot_lowvdd, against 70 s in the budget, because every bisection step ran its own transient from the operating point, lead-in included. The search now runs as one transient that stops in the reset of each cycle to set the next cycle's inputs, threshold and range, so a fine step costs two cycles and a wide step eight. A trtol of 40 halved the cost of a column run but moved trips by 0.5 mV, and ngspice's device bypass moved the output by up to 25 mV, so neither is used.
 
+At commit 3e5e829 the search took 46 cycles a sample and the threshold bench 90 % of CI's time. The comparator sees the same levels in both ranges, so its offset, the fine trip less the fine output just before the decision, predicts each wide trip from the wide output: over 20 samples at tt the prediction lay within 0.19 mV of the trip. The wide search now reads the wide outputs in one pass and bisects within 0.75 mV of the predictions, and the fine bracket leans upward to match where the fine trips lay; a trip beyond its bracket moves the bracket outward, up to three times, and a trip still beyond it fails the run. A sample takes 36 cycles, 71 s of one core at tt on a quiet machine (``signoff sim signoff/assaycolumn.toml threshold --corner tt``, 33 CPU-minutes for 20 samples on eight cores). The trips agree with the previous search within its 0.5 mV resolution at ss_cold, tt and ff_hot_lowvdd. Three other ways were tried and not kept: a reltol of 1e-3 halved the cost, but at ss_cold one sample lost an ``act_valid`` strobe and a wide zero-count trip moved 0.3 mV; breakpoints in the threshold source to force fine steps at the decision made the run five times slower; a tmax of 20 or 40 ns moved the output by 0.07 to 0.39 mV.
+
 Feedback units larger after extraction
 --------------------------------------
 

@@ -7,6 +7,59 @@ namespace eval bisect {}
 # with a list of thresholds and returns a list of decisions, 1 where fired.
 # Sense "high" means each fires at its high bound and not at its low one.
 proc bisect::trips {command lows highs resolution sense} {
+    set bounds [bisect::brackets $lows $highs $resolution $sense]
+    set found [bisect::settle $command $bounds {} $resolution $sense]
+    foreach result $found start $bounds {
+        lassign $result trip beyond
+        if {$beyond ne ""} {
+            lassign $start first_low first_high
+            error "trip outside its bracket $first_low to $first_high, or not firing at its $sense end (beyond its $beyond end)"
+        }
+    }
+    lmap result $found {lindex $result 0}
+}
+
+# As trips, but a trip found beyond an end of its bracket is searched again in
+# a bracket of twice the width on that side, at most moves times. A bracket
+# centred on a prediction can then be narrow and still never loses a trip.
+proc bisect::trips_near {command lows highs resolution sense moves} {
+    set bounds [bisect::brackets $lows $highs $resolution $sense]
+    if {![string is integer -strict $moves] || $moves < 0} {
+        error "moves must be a count, got $moves"
+    }
+    set trips [lrepeat [llength $bounds] {}]
+    set open [lsearch -all [lrepeat [llength $bounds] x] x]
+    for {set move 0} {[llength $open] > 0} {incr move} {
+        set searched {}
+        foreach index $open {
+            lappend searched [lindex $bounds $index]
+        }
+        set found [bisect::settle $command $searched [list $open $trips] $resolution $sense]
+        set still {}
+        foreach index $open result $found {
+            lassign $result trip beyond
+            lassign [lindex $bounds $index] low high
+            set width [expr {$high - $low}]
+            if {$beyond eq ""} {
+                lset trips $index $trip
+                continue
+            }
+            if {$move >= $moves} {
+                error "trip beyond the $beyond end of its bracket $low to $high after $moves moves"
+            }
+            if {$beyond eq "high"} {
+                lset bounds $index [list $high [expr {$high + 2.0 * $width}]]
+            } else {
+                lset bounds $index [list [expr {$low - 2.0 * $width}] $low]
+            }
+            lappend still $index
+        }
+        set open $still
+    }
+    return $trips
+}
+
+proc bisect::brackets {lows highs resolution sense} {
     if {[llength $lows] == 0 || [llength $lows] != [llength $highs]} {
         error "need as many high bounds as low ones, got [llength $lows] and [llength $highs]"
     }
@@ -31,9 +84,15 @@ proc bisect::trips {command lows highs resolution sense} {
         }
         lappend bounds [list $low $high]
     }
+    return $bounds
+}
 
-    # the ends are tried only where a search ends against one, which costs at
-    # most one more simulation and still fails a trip outside its bracket
+# Bisects every bracket to the resolution and returns a trip and "" for each,
+# or the end (low or high) beyond which its trip lies. With partial, a pair of
+# the indices searched and the thresholds of all trips, the command is given
+# every threshold, those not searched at the trips already found, and only
+# the searched ones are read.
+proc bisect::settle {command bounds partial resolution sense} {
     set fired_high [expr {$sense eq "high" ? 1 : 0}]
     set first $bounds
     while {1} {
@@ -46,7 +105,7 @@ proc bisect::trips {command lows highs resolution sense} {
             break
         }
         set middles [lmap pair $bounds {expr {([lindex $pair 0] + [lindex $pair 1]) / 2.0}}]
-        set decisions [decide $command $middles [llength $bounds]]
+        set decisions [bisect::decide_some $command $middles $partial]
         set next {}
         foreach pair $bounds middle $middles decision $decisions {
             lassign $pair low high
@@ -60,35 +119,60 @@ proc bisect::trips {command lows highs resolution sense} {
         set bounds $next
     }
 
-    set tried {}
-    set wanted {}
-    set checked 0
+    # the ends are tried only where a search ends against one, which costs at
+    # most one more simulation and still finds a trip outside its bracket; a
+    # bracket that was never halved is tried at both ends, low first
+    set ends {}
     foreach pair $bounds start $first {
-        lassign $pair low high
-        lassign $start first_low first_high
-        if {$low == $first_low} {
-            lappend tried $low
-            lappend wanted [expr {1 - $fired_high}]
-            set checked 1
-        } elseif {$high == $first_high} {
-            lappend tried $high
-            lappend wanted $fired_high
-            set checked 1
-        } else {
-            lappend tried [expr {($low + $high) / 2.0}]
-            lappend wanted {}
+        set tries {}
+        if {[lindex $pair 0] == [lindex $start 0]} {
+            lappend tries low
         }
+        if {[lindex $pair 1] == [lindex $start 1]} {
+            lappend tries high
+        }
+        lappend ends $tries
     }
-    if {$checked} {
-        set decisions [decide $command $tried [llength $bounds]]
-        foreach threshold $tried want $wanted decision $decisions start $first {
-            if {$want ne "" && $decision != $want} {
-                lassign $start first_low first_high
-                error "trip outside its bracket $first_low to $first_high, or not firing at its $sense end (decision $decision at $threshold)"
+    set beyond [lrepeat [llength $bounds] {}]
+    while {[llength [concat {*}$ends]] > 0} {
+        set tried [lmap pair $bounds tries $ends {
+            switch -- [lindex $tries 0] {
+                low {lindex $pair 0}
+                high {lindex $pair 1}
+                default {expr {([lindex $pair 0] + [lindex $pair 1]) / 2.0}}
             }
+        }]
+        set decisions [bisect::decide_some $command $tried $partial]
+        set index 0
+        foreach tries $ends decision $decisions {
+            set end [lindex $tries 0]
+            if {$end ne ""} {
+                set wanted [expr {$end eq "high" ? $fired_high : 1 - $fired_high}]
+                if {$decision != $wanted} {
+                    lset beyond $index $end
+                    lset ends $index {}
+                } else {
+                    lset ends $index [lrange $tries 1 end]
+                }
+            }
+            incr index
         }
     }
-    return [lmap pair $bounds {expr {([lindex $pair 0] + [lindex $pair 1]) / 2.0}}]
+    lmap pair $bounds end $beyond {
+        list [expr {([lindex $pair 0] + [lindex $pair 1]) / 2.0}] $end
+    }
+}
+
+proc bisect::decide_some {command thresholds partial} {
+    if {$partial eq ""} {
+        return [bisect::decide $command $thresholds [llength $thresholds]]
+    }
+    lassign $partial indices all
+    foreach index $indices threshold $thresholds {
+        lset all $index $threshold
+    }
+    set decisions [bisect::decide $command $all [llength $all]]
+    lmap index $indices {lindex $decisions $index}
 }
 
 # one trip point; its bracket is halved until it is no wider than the resolution

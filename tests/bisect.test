@@ -6,6 +6,9 @@ proc fires_above {trip threshold} {
     incr ::calls
     expr {$threshold > $trip ? 1 : 0}
 }
+proc fires_below_each {trips thresholds} {
+    lmap trip $trips threshold $thresholds {expr {$threshold < $trip ? 1 : 0}}
+}
 proc fires_below {trip threshold} {
     expr {$threshold < $trip ? 1 : 0}
 }
@@ -93,5 +96,66 @@ proc one_decision {thresholds} {
 test bisect-lockstep-short-answer {command returning too few decisions} -body {
     bisect::trips one_decision {0.634 1.134} {0.666 1.166} 0.0005 high
 } -returnCodes error -match glob -result {*gave 1 decisions*}
+
+proc logged_above_each {trips thresholds} {
+    lappend ::asked $thresholds
+    lmap trip $trips threshold $thresholds {expr {$threshold > $trip ? 1 : 0}}
+}
+
+test bisect-near-inside {trips inside brackets of 2 mV centred on predictions} -body {
+    set ::asked {}
+    set found [bisect::trips_near {logged_above_each {0.6473 1.1504}} {0.6465 1.1495} {0.6485 1.1515} 0.0005 high 3]
+    list [near [lindex $found 0] 0.6473 0.00025] [near [lindex $found 1] 1.1504 0.00025] [llength $::asked]
+} -result {1 1 2}
+
+test bisect-near-moves-up {trip 3 mV above its bracket, found after one move} -body {
+    set ::asked {}
+    set found [bisect::trips_near {logged_above_each {0.6505}} {0.6465} {0.6485} 0.0005 high 3]
+    list [near [lindex $found 0] 0.6505 0.00025] [llength $::asked]
+} -result {1 6}
+
+test bisect-near-moves-down {trip below its bracket, the other trip kept at its value} -body {
+    set ::asked {}
+    set found [bisect::trips_near {logged_above_each {0.6473 1.1458}} {0.6465 1.1495} {0.6485 1.1515} 0.0005 high 3]
+    set kept [lsort -unique [lmap thresholds [lrange $::asked 3 end] {lindex $thresholds 0}]]
+    list [near [lindex $found 0] 0.6473 0.00025] [near [lindex $found 1] 1.1458 0.00025] \
+        [llength $kept] [near [lindex $kept 0] 0.6473 0.00025]
+} -result {1 1 1 1}
+
+test bisect-near-inverted {decision that fires at the low end, trip above the bracket} -body {
+    near [lindex [bisect::trips_near {fires_below_each {0.7050}} {0.6990} {0.7010} 0.0005 low 3] 0] 0.7050 0.00025
+} -result 1
+
+test bisect-near-too-far {trip beyond every allowed move} -body {
+    bisect::trips_near {logged_above_each {0.70}} {0.6465} {0.6485} 0.0005 high 2
+} -returnCodes error -match glob -result {*beyond the high end*after 2 moves*}
+
+test bisect-near-too-far-low {trip below every allowed move} -body {
+    bisect::trips_near {logged_above_each {0.60}} {0.6465} {0.6485} 0.0005 high 2
+} -returnCodes error -match glob -result {*beyond the low end*after 2 moves*}
+
+test bisect-near-no-moves {zero moves behaves as trips} -body {
+    bisect::trips_near {logged_above_each {0.6505}} {0.6465} {0.6485} 0.0005 high 0
+} -returnCodes error -match glob -result {*beyond the high end*after 0 moves*}
+
+test bisect-near-bad-moves {moves not a count} -body {
+    bisect::trips_near {logged_above_each {0.6505}} {0.6465} {0.6485} 0.0005 high many
+} -returnCodes error -match glob -result {*moves must be a count*}
+
+test bisect-near-narrow-above {bracket narrower than the resolution, trip above it} -body {
+    set ::asked {}
+    set found [bisect::trips_near {logged_above_each {0.6490}} {0.6480} {0.6483} 0.0005 high 3]
+    list [near [lindex $found 0] 0.6490 0.00025] [lrange [lindex $::asked 0] 0 0] [lrange [lindex $::asked 1] 0 0]
+} -result {1 0.6480 0.6483}
+
+test bisect-narrow-both-ends {a bracket never halved is tried at both ends} -body {
+    bisect::trips {logged_above_each {0.6490}} {0.6480} {0.6483} 0.0005 high
+} -returnCodes error -match glob -result {*beyond its high end*}
+
+test bisect-narrow-inside {trip inside a bracket narrower than the resolution} -body {
+    set ::asked {}
+    set found [bisect::trips {logged_above_each {0.6481}} {0.6480} {0.6483} 0.0005 high]
+    list [near [lindex $found 0] 0.6481 0.00025] [llength $::asked]
+} -result {1 2}
 
 cleanupTests
