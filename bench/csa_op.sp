@@ -40,17 +40,17 @@ let cgs = abs(@m.xdut.xm1.msky130_fd_pr__nfet_01v8[cgs])
 let vgs = v(gate) - v(xdut.cs)
 
 * low-field mobility and oxide from the model card of the bin in use
-let u0 = @xdut.xm1:nshort_model.3[u0]
-let ute = @xdut.xm1:nshort_model.3[ute]
-let toxe = @xdut.xm1:nshort_model.3[toxe]
-let vsat = @xdut.xm1:nshort_model.3[vsat]
+let u0 = @xdut.xm1:nshort_model.4[u0]
+let ute = @xdut.xm1:nshort_model.4[ute]
+let toxe = @xdut.xm1:nshort_model.4[toxe]
+let vsat = @xdut.xm1:nshort_model.4[vsat]
 let temp_k = v(temp_c) + 273.15
 let ut = 1.380649e-23*temp_k/1.602177e-19
 let mu = u0*(temp_k/300.15)^ute
 let cox = 3.9*8.854e-12/toxe
 let n = 1 + gmbs/gm
-let w = 31e-6
-let l = 2.6e-6
+let w = 44.8e-6
+let l = 1.8e-6
 let cdet = 1.33e-12
 let ispec = 2*n*mu*cox*ut^2*w/l
 let ic = id/ispec

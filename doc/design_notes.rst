@@ -105,6 +105,11 @@ Extracted comparator in the column
 
 With the drawn comparator's extraction in the column, the sweep bench did not finish in 30 minutes at tt. A 1.5 us piece of it took 8.7 s with the comparator's schematic and did not finish in 300 s with its extraction, nor with trtol back at 7, gear integration, or the extraction's shorted dummy fingers and dummy resistor strips removed. Without the extraction's capacitors it took 73 s, still at about 23 Newton iterations a time point instead of 4, and its operating point needed gmin stepping. The crawl comes where the threshold lies far from ``out``, so the fine and threshold benches, whose thresholds sit near the output, ran normally. The cause is not found. The comparator is signed off in its own configuration (DRC, LVS and its clocked decisions on the extraction at four corners), and the column keeps its schematic until then.
 
+Integration settling on the extracted core
+------------------------------------------
+
+On the extracted csa the fine step read 62.25 to 62.33 mV a count against 62.25 to 62.75 mV. At count 8 the output had moved 1.4 mV (tt), 1.6 mV (ss_cold), 1.9 mV (ff_hot) and 2.0 mV (ff_hot_lowvdd) less by the decision than after an integrate phase stretched to 1 us, and 0.7 to 1.0 mV less with the csa's schematic, so the integration had not settled. Its time constant was about 40 ns at tt, set by the input pair's 0.51 mS against about 1.75 pF on ``out`` (0.8 pF of MIM, 0.18 pF of wiring, the comparator's 0.15 pF, the parked wide units and the feedback capacitor in series) at a feedback factor near 1/12. The note on settling after the noise changes found the integrate phase settled on the schematic of that time, and the extraction's added load is what moved it. A smaller output load would settle sooner but raise the decision noise, and more tail current does not fit the power row. The input pair keeps its 80 um2 of gate at L = 1.8 um instead of 2.6 um, so its W/L is 2.09 times larger and its gm 0.69 mS at tt, with gm/ID 13.5 to 15.9 and Cgs still 0.27 of the detector capacitance. On the extracted csa the fine step is now 62.49 to 62.51 mV a count (``signoff sim signoff/assaycolumn.toml fine``), the decision noise 1.09 to 1.32 mV (``noise``) and the phase margin 70.8 deg or more (``stability``), at the commit that made the change.
+
 Csa gain at the top of the range
 --------------------------------
 

@@ -1,6 +1,6 @@
 # device sizes: total width and length in um, and fingers as drawn
 # (the 0.15 um switches and inverters must stay at one finger)
-set size(pair)  {31 2.6 4}      ;# xm1, xm2
+set size(pair)  {44.8 1.8 4}    ;# xm1, xm2
 set size(tail)  {36 1 9}        ;# xm0
 set size(fold)  {84 1 7}        ;# xm3, xm4
 set size(pcas)  {24 0.5 2}      ;# xm5, xm6

@@ -18,13 +18,13 @@ C {devices/ipin.sym} -400 400 0 0 {name=pvcp lab=vcp}
 C {devices/iopin.sym} -400 440 0 0 {name=pvdd lab=vdd}
 C {devices/iopin.sym} -400 480 0 0 {name=pvss lab=vss}
 T {input pair and folding sources} -60 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=2.6 W=31 nf=4 mult=1 ad=4.495 as=6.7425 pd=32.16 ps=48.24 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=1.8 W=44.8 nf=4 mult=1 ad=6.496 as=9.744 pd=46.4 ps=69.6 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=f2}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l2 lab=cs}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=gate}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {inverting input, Cgs near Cdet/3, long L for strong inversion} -60 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M2 L=2.6 W=31 nf=4 mult=1 ad=4.495 as=6.7425 pd=32.16 ps=48.24 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {inverting input, Cgs near Cdet/3; L 1.8 keeps the 80 um2 of L 2.6 and gives 1.35 times the gm, so that a count settles by the decision} -60 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M2 L=1.8 W=44.8 nf=4 mult=1 ad=6.496 as=9.744 pd=46.4 ps=69.6 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l5 lab=f1}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l6 lab=cs}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l7 lab=ref}
