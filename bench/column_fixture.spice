@@ -4,7 +4,11 @@
 * them by 0.5 mV and once lost an act_valid strobe)
 * a 1 ns print step put a 0.7 mV error on the output that 0.5, 2, 5 and 20 ns steps
 * did not, so the decks use 5 ns
-.option klu reltol=1e-4 trtol=15
+* klu refactors with the pivots of its last full factorization and picks new ones only
+* at an exact zero; at the default pivrel of 1e-3 the extracted comparator, whose input
+* pair lists half its fingers with drain and source swapped, then takes 20 to 30 newton
+* iterations a time point wherever one side carries the whole tail current, and 0.1 ends it
+.option klu reltol=1e-4 trtol=15 pivrel=0.1
 
 .include ../netlist/column.spice
 

@@ -32,9 +32,9 @@ rin7 in7_source in7 1k
 
 * threshold count - 0.5 on even data cycles, count + 0.5 on odd ones, 62.5 mV a count below 1.15 V
 vth thresh_source 0 pwl(0 1.18125
-+ 1.05u 1.18125 1.051u 1.11875 2.05u 1.11875 2.051u 1.05625 3.05u 1.05625 3.051u 0.99375
-+ 4.05u 0.99375 4.051u 0.93125 5.05u 0.93125 5.051u 0.86875 6.05u 0.86875 6.051u 0.80625
-+ 7.05u 0.80625 7.051u 0.74375 8.05u 0.74375 8.051u 0.68125 9.05u 0.68125 9.051u 0.61875)
++ 0.99u 1.18125 0.991u 1.11875 1.99u 1.11875 1.991u 1.05625 2.99u 1.05625 2.991u 0.99375
++ 3.99u 0.99375 3.991u 0.93125 4.99u 0.93125 4.991u 0.86875 5.99u 0.86875 5.991u 0.80625
++ 6.99u 0.80625 6.991u 0.74375 7.99u 0.74375 7.991u 0.68125 8.99u 0.68125 8.991u 0.61875)
 rth thresh_source vthresh 1k
 cth vthresh 0 2p
 

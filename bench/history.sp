@@ -24,7 +24,7 @@ rin6 in_source in6 1k
 rin7 in_source in7 1k
 
 * thresholds at each count's full-scale or zero level, as the threshold search sets them
-vth thresh_source 0 pwl(0 1.15 1.05u 1.15 1.051u 0.65 2.05u 0.65 2.051u 1.15)
+vth thresh_source 0 pwl(0 1.15 0.99u 1.15 0.991u 0.65 1.99u 0.65 1.991u 1.15)
 rth thresh_source vthresh 1k
 cth vthresh 0 2p
 vrange range_source 0 0

@@ -31,15 +31,15 @@ rin7 in7_source in7 1k
 
 * threshold staircase, one count down each cycle, repeated every ten cycles
 vth0 thresh0 0 1.18125
-vth1 thresh1 thresh0 pulse(0 -62.5m 1.05u 1n 1n 4.499u 5u)
-vth2 thresh2 thresh1 pulse(0 -62.5m 1.55u 1n 1n 3.999u 5u)
-vth3 thresh3 thresh2 pulse(0 -62.5m 2.05u 1n 1n 3.499u 5u)
-vth4 thresh4 thresh3 pulse(0 -62.5m 2.55u 1n 1n 2.999u 5u)
-vth5 thresh5 thresh4 pulse(0 -62.5m 3.05u 1n 1n 2.499u 5u)
-vth6 thresh6 thresh5 pulse(0 -62.5m 3.55u 1n 1n 1.999u 5u)
-vth7 thresh7 thresh6 pulse(0 -62.5m 4.05u 1n 1n 1.499u 5u)
-vth8 thresh8 thresh7 pulse(0 -62.5m 4.55u 1n 1n 0.999u 5u)
-vth9 thresh9 thresh8 pulse(0 -62.5m 5.05u 1n 1n 0.499u 5u)
+vth1 thresh1 thresh0 pulse(0 -62.5m 0.99u 1n 1n 4.499u 5u)
+vth2 thresh2 thresh1 pulse(0 -62.5m 1.49u 1n 1n 3.999u 5u)
+vth3 thresh3 thresh2 pulse(0 -62.5m 1.99u 1n 1n 3.499u 5u)
+vth4 thresh4 thresh3 pulse(0 -62.5m 2.49u 1n 1n 2.999u 5u)
+vth5 thresh5 thresh4 pulse(0 -62.5m 2.99u 1n 1n 2.499u 5u)
+vth6 thresh6 thresh5 pulse(0 -62.5m 3.49u 1n 1n 1.999u 5u)
+vth7 thresh7 thresh6 pulse(0 -62.5m 3.99u 1n 1n 1.499u 5u)
+vth8 thresh8 thresh7 pulse(0 -62.5m 4.49u 1n 1n 0.999u 5u)
+vth9 thresh9 thresh8 pulse(0 -62.5m 4.99u 1n 1n 0.499u 5u)
 rth thresh9 vthresh 1k
 cth vthresh 0 2p
 

@@ -57,9 +57,11 @@ proc level {text name} {
     expr {[ngspice::value $text $name] > $::supply / 2.0 ? 1 : 0}
 }
 
-# runs the cycle that is stopped in its reset with count 0 or 8 and the given
-# threshold, and returns its act and act_valid; the output just before the
-# decision is kept in ::out
+# runs the next cycle with count 0 or 8 and the given threshold, and returns
+# its act and act_valid; the output just before the decision is kept in ::out.
+# The levels of a cycle are set 10 ns before its reset, after the last
+# decision is latched, because a threshold step inside the reset leaves up to
+# 0.9 mV on the output at ss_cold.
 proc cycle {count threshold} {
     global spice cycle period supply last_cycle
     if {$cycle >= $last_cycle} {
@@ -67,12 +69,18 @@ proc cycle {count threshold} {
     }
     ngspice::send $spice "alter vin dc = [expr {$count > 0 ? $supply : 0}]"
     ngspice::send $spice "alter vth dc = $threshold"
-    set decided [expr {$cycle * $period + 495e-9}]
+    set decided [expr {$cycle * $period + 488e-9}]
     set sampled [expr {$cycle * $period + 418e-9}]
     incr cycle
     ngspice::send $spice "delete all"
-    ngspice::send $spice "stop when time = [expr {$cycle * $period + 50e-9}]"
-    ngspice::send $spice resume
+
+    # a stop on time equal to a value is missed where a step lands just past
+    # it, and the transient then runs to its end, so the stop takes the first
+    # point at or after it and a resume that meets no stop fails the search
+    ngspice::send $spice "stop when time >= [expr {$cycle * $period - 10e-9}]"
+    if {![string match "*condition met*" [ngspice::send $spice resume]]} {
+        error "transient passed the end of cycle [expr {$cycle - 1}] without stopping"
+    }
     set text [ngspice::send $spice "meas tran act_sample find v(act) at=$decided"]
     append text \n [ngspice::send $spice "meas tran valid_sample find v(act_valid) at=$decided"]
     append text \n [ngspice::send $spice "meas tran out_sample find v(xcol.out) at=$sampled"]
@@ -81,6 +89,7 @@ proc cycle {count threshold} {
 }
 
 # range_wide is sampled as phi_rst rises, so this takes effect from the next cycle
+# that is run
 proc select_range {wide} {
     ngspice::send $::spice "alter vrange dc = [expr {$wide ? $::supply : 0}]"
 }
@@ -122,10 +131,10 @@ proc decide_wide {thresholds} {
 if {[catch {
     # a 10 ns print step gives the same trips as 5 ns at tt, ss_cold and
     # ff_hot_lowvdd, in fewer time points
-    ngspice::send $spice "stop when time = 50n"
+    ngspice::send $spice "stop when time >= 50n"
     ngspice::send $spice "tran 10n [expr {($last_cycle + 1) * $period}]"
 
-    # cycle 0 is a lead-in, because the operating point leaves the integrator
+    # cycle 0 is a lead-in, whose levels are those of the deck, because the operating point leaves the integrator
     # open and one reset from it does not always settle the boost loops
     cycle 0 $ideal_zero
 
@@ -137,10 +146,8 @@ if {[catch {
         [list [expr {$ideal_full + 0.010}] [expr {$ideal_zero + 0.010}]] $resolution high 3]
     lassign $fine fine_full fine_zero
 
-    # one fine cycle at count 0 while the range change is taken, so that the
-    # first wide cycle is vector 0 with Cf cleared
+    # the first wide cycle is vector 0, with Cf cleared by the fine range
     select_range 1
-    cycle 0 $ideal_zero
 
     # The comparator sees the same levels in both ranges, so its offset, the
     # fine trip less the fine output, predicts each wide trip from the wide

@@ -80,6 +80,11 @@ The threshold search took 124 s a sample at ff_hot_lowvdd, against 70 s in the b
 
 At commit 3e5e829 the search took 46 cycles a sample and the threshold bench 90 % of CI's time. The comparator sees the same levels in both ranges, so its offset, the fine trip less the fine output just before the decision, predicts each wide trip from the wide output: over 20 samples at tt the prediction lay within 0.19 mV of the trip. The wide search now reads the wide outputs in one pass and bisects within 0.75 mV of the predictions, and the fine bracket leans upward to match where the fine trips lay; a trip beyond its bracket moves the bracket outward, up to three times, and a trip still beyond it fails the run. A sample takes 36 cycles, 71 s of one core at tt on a quiet machine (``signoff sim signoff/assaycolumn.toml threshold --corner tt``, 33 CPU-minutes for 20 samples on eight cores). The trips agree with the previous search within its 0.5 mV resolution at ss_cold, tt and ff_hot_lowvdd. Three other ways were tried and not kept: a reltol of 1e-3 halved the cost, but at ss_cold one sample lost an ``act_valid`` strobe and a wide zero-count trip moved 0.3 mV; breakpoints in the threshold source to force fine steps at the decision made the run five times slower; a tmax of 20 or 40 ns moved the output by 0.07 to 0.39 mV.
 
+Missed stop in the threshold search
+-----------------------------------
+
+In the run of the threshold bench at tt after the input pair changed, one sample of 20 failed with its search still open after 120 cycles. Its stop at 4.05 us, in the reset of the eighth cycle, was missed because the time step landed at 4.06 us, and a stop on time equal to a value waits for a point exactly there. The transient then ran to its end, the next cycles read values of the finished run, and no trip could settle. The search now stops at the first point at or after the stop time, which was 4.06 us in that cycle and exactly the stop time in the others, and a resume that meets no stop fails the search at once.
+
 Feedback units larger after extraction
 --------------------------------------
 
@@ -103,7 +108,7 @@ With the threshold of each cycle at its own full-scale or zero level, as the thr
 Extracted comparator in the column
 ----------------------------------
 
-With the drawn comparator's extraction in the column, the sweep bench did not finish in 30 minutes at tt. A 1.5 us piece of it took 8.7 s with the comparator's schematic and did not finish in 300 s with its extraction, nor with trtol back at 7, gear integration, or the extraction's shorted dummy fingers and dummy resistor strips removed. Without the extraction's capacitors it took 73 s, still at about 23 Newton iterations a time point instead of 4, and its operating point needed gmin stepping. The crawl comes where the threshold lies far from ``out``, so the fine and threshold benches, whose thresholds sit near the output, ran normally. The cause is not found. The comparator is signed off in its own configuration (DRC, LVS and its clocked decisions on the extraction at four corners), and the column keeps its schematic until then.
+With the drawn comparator's extraction in the column, the sweep bench did not finish in 30 minutes at tt. A 1.5 us piece of it took 8.7 s with the comparator's schematic and did not finish in 300 s with its extraction, nor with trtol back at 7, gear integration, or the extraction's shorted dummy fingers and dummy resistor strips removed. Without the extraction's capacitors it took 73 s, still at about 23 Newton iterations a time point instead of 4, and its operating point needed gmin stepping. The crawl comes where the threshold lies far from ``out``, so the fine and threshold benches, whose thresholds sit near the output, ran normally. The cause is KLU's pivoting. ngspice refactors with the pivots of KLU's last full factorization and picks new ones only at an exact zero pivot, and at the default pivrel of 1e-3 the pivots it keeps go bad here. The trigger is the input pair's fingers that Magic lists with drain and source swapped, as it does for shared diffusion. In the first 20 ns, with ``out`` far below the threshold, the comparator's schematic with only M2 written that way took 32 iterations a time point against 3.3, and with only M1 written that way it ran normally, as the extraction did under Sparse or with pivrel at 0.1. The column fixture now sets pivrel to 0.1 (0.01 still took 19 iterations a time point). With the extraction in the column at tt, the 1.5 us piece then takes 8.2 s, the sweep 2 min 49 s with 90 correct decisions of 90 (2 min 31 s on the schematic), and the fine bench 34 s (31 s) with a step of -62.509 mV a count and 0.0014 count of nonlinearity (-62.513 mV and 0.0012). The new pivrel leaves the figures of both benches unchanged on the schematic, and those of the fine bench on the extraction. The column's operating point needs gmin stepping with the schematic as well. The column now simulates the comparator's extraction, and the comparator is signed off in its own configuration as well (DRC, LVS and its clocked decisions on the extraction at four corners).
 
 Integration settling on the extracted core
 ------------------------------------------
@@ -113,7 +118,23 @@ On the extracted csa the fine step read 62.25 to 62.33 mV a count against 62.25 
 Csa gain at the top of the range
 --------------------------------
 
-At ff, 1.62 V, 85 C the csa's open-loop gain falls to 71 dB at ``out`` = 1.15 V and 68 dB at 1.17 V, against 80 dB (``csa_op``), while it stays above 86 dB from 0.62 to 0.9 V. The corner is new in the lock. The fine and wide linearity at that corner are 0.005 and 0.06 count, so the loss sits at the zero-count end of the range. It is not fixed yet and is listed in ``signoff/pending``.
+At ff, 1.62 V, 85 C the csa's open-loop gain falls to 71 dB at ``out`` = 1.15 V and 68 dB at 1.17 V, against 80 dB (``csa_op``), while it stays above 86 dB from 0.62 to 0.9 V. The corner is new in the lock. The fine and wide linearity at that corner are 0.005 and 0.06 count, so the loss sits at the zero-count end of the range.
+
+The PMOS output cascode M6 was in triode there. The boost loop holds ``f2`` at ``f1``, and ``f1`` lies one Vsg of M5 below ``vcp``, which the bias cell's lvt diode M9 set at a large overdrive (0.39 V at ss_cold to 0.52 V at ff). That overdrive moves with the lvt mobility far more than the folding source's Vdsat (0.15 to 0.17 V), so at out = 1.15 V M4 had 0.34 V against its 0.17 V Vdsat while M6 had 0.13 V against 0.20 V, and at ss_cold M4 had only 0.08 V to spare. M9 is now lvt 3.5/0.5 um, the length of the csa's M5, behind 15 um of res_high_po from ``vdd``, whose drop grows at the slow corner and shrinks at the fast one. The bias cell's own cascodes M5 and M11 are 9/0.5 um lvt, the current density and length of the csa's M5, so that its reference copy of the folding source sees the same Vsd as the csa's. M4 now has 0.08 to 0.10 V over its Vdsat at every corner. M6 is 48/0.5 um in four fingers instead of 24/0.5 um for a lower Vdsat, as a bias change alone peaked near 79 dB at 1.17 V. The gain is 81.2 dB or more at the four corners (``signoff sim signoff/review.toml csa_op``). Two other ways were tried first. M5 at 8/0.5 um with M6 at 48/0.5 um gave 81.4 dB, but M4 at ss_cold was left 8 mV above its Vdsat and count 8 after count 8 moved to 1.1 mV below count 8 after count 0 there. A replica offset in the boost amplifier gave 83.3 dB, with 1.37 mV of decision noise, 63 deg of phase margin and unequal currents in the folding sources.
+
+Memory of the previous cycle in the bias filters
+------------------------------------------------
+
+After the input pair moved to L = 1.8 um, count 8 after count 8 read 0.29, 0.46, 0.23 and 0.36 mV below count 8 after count 0 at tt, ss_cold, ff_hot and ff_hot_lowvdd (``history``), and count 0 after count 8 read 0.15 to 0.36 mV below count 0 after count 0. When reset opened after a full-scale cycle, ``bl`` sat 0.020, 0.045, 0.015 and 0.023 mV above its level after a zero cycle, and it was within 4 uV of it by the decision, so the difference reached the output multiplied by about 12. The filtered bias lines held the memory. At reset opening ``vbp`` was 0.11 to 0.15 mV and ``vbn`` about 0.03 mV away from their levels after a zero cycle, and a tenth of that or less at the decision. Each full-scale cycle kicks both lines through the gate capacitance of the tail and the folding sources, one way as ``out`` falls and the other way as it returns, and behind the 1 pF filters the second kick decayed during the next integration. With the csa's four bias pins driven from ideal sources, the difference fell to 0.02 mV at tt, 0.01 mV at ff_hot and 0.06 mV at ff_hot_lowvdd, and to 0.22 mV at ss_cold.
+
+Each filter now has 4 pF of MIM instead of 1 pF, so that the two kicks of a cycle average out, and the difference is 0.04, 0.21, 0.07 and 0.09 mV at the four corners. Three times the capacitance with a third of the resistance, which keeps the time constant, only moved tt from 0.29 to 0.17 mV. The fine step is now 62.45 to 62.47 mV a count instead of 62.49 to 62.51 mV, because the fine bench raises the count every second cycle and the memory had added about 0.04 mV a count. The decision noise is 1.08 to 1.31 mV and the phase margin and linearity are unchanged.
+
+The 0.21 mV left at ss_cold comes from the comparator. The bench moves the threshold by 0.5 V 51 ns into the reset of count 8 after count 0, the comparator's input pair switches, and its conducting side settles over about 100 ns, drawing charge from ``out`` as it does, so ``bl`` is still 0.03 mV low when reset opens. With the comparator fed from an ideal copy of ``out`` and 0.15 pF in its place, count 8 after count 8 read 0.06 mV above count 8 after count 0 at ss_cold. A smaller reset load, less boost decoupling or a wider reset-load switch each moved it by 0.06 mV or less, and none of them is taken.
+
+Threshold step inside the reset
+-------------------------------
+
+With the comparator's extraction in the column, count 8 after count 8 read 0.88 mV below count 8 after count 0 at ss_cold, and 0.04 to 0.13 mV at the other corners. The drawn comparator's input pair and cascode nodes recover more slowly from the 0.5 V threshold step than its schematic, and a step at 50 ns into the reset was not settled when reset opened 100 ns later. The same run with the step moved to 10 ns before the reset read 0.04 mV, and with it at the start of the reset 0.06 mV. The threshold is a static level in use, so its step belongs to the benches and not to the column, and every bench that changes the threshold between cycles now does so 10 ns before the reset, after the decision has been latched. The threshold search sets its inputs, threshold and range at the same point, so a change of range takes effect in the next cycle and the extra fine cycle at the range change is gone. ``history`` now reads 0.06, 0.11, 0.08 and -0.11 mV at tt, ss_cold, ff_hot and ff_hot_lowvdd, and the fine step is 62.41 to 62.47 mV a count. A threshold that must change while the column runs has to settle before ``phi_rst`` rises.
 
 Crossings
 ---------

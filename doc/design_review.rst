@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. Each finding below came with a failing case estimated from the kit's model cards, and the plan was changed before any circuit was drawn. A second reading of the plan added R11 to R13. A review of the first cut, with runs at the crossings of the supply, temperature and passive ranges, added R14 to R23. The last column names the run that covers each case in the schematic column, as listed in ``signoff/assaycolumn.toml`` or, where that run is not built yet, in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. Each finding below came with a failing case estimated from the kit's model cards, and the plan was changed before any circuit was drawn. A second reading of the plan added R11 to R13. A review of the first cut, with runs at the crossings of the supply, temperature and passive ranges, added R14 to R23. The last column names the run that covers each case in the column, as listed in ``signoff/assaycolumn.toml`` or, where that run is not built yet, in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -85,13 +85,13 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R15
      - Decision noise of 1.48 mV at ff_hot against 1.5 mV.
      - costs margin
-     - Output load of 0.8 pF, reset load and boost decoupling traded against the memory of R16. The 1.40 mV target is not met: 1.42 mV at ff_hot on the extracted csa, 1.44 mV at the crossing of ss with low passives. Per-device .noise gives the input pair a third of the reset sample.
+     - Output load of 0.8 pF, reset load and boost decoupling traded against the memory of R16, and an input pair at L = 1.8 um for settling. The 1.40 mV target is met on the extracted csa, with 1.32 mV at ff_hot. Per-device .noise gives the input pair a third of the reset sample.
      - ``noise`` at four corners; the stretch row ``decision_noise_margin`` prints the 1.40 mV target
    * - R16
      - Count 8 after count 8 read 0.8 to 1.4 mV below count 8 after count 0, and the threshold search sees one history.
      - costs margin
-     - Lighter boost decoupling and a 5.2 pF reset load, traded against each other and against the noise. Not met on the extracted csa: 0.44 mV at ff_hot_lowvdd.
-     - ``history`` (row ``previous_cycle``, 0.3 mV, every corner), listed in ``signoff/pending``
+     - Lighter boost decoupling and a 5.2 pF reset load, traded against each other and against the noise, 4 pF bias filters, and threshold steps in the benches placed before the reset.
+     - ``history`` (row ``previous_cycle``, 0.3 mV, every corner)
    * - R17
      - The sigma of 20 samples is itself uncertain by about 16 %.
      - hides a failing row
@@ -121,7 +121,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Capacitance that the layout puts between ``out`` and the summing node adds to Cf uncancelled.
      - costs margin
      - The reset gate is drawn with its bl and out straps leaving on opposite sides and a grounded shield over its gate, for 0.02 fF from ``out`` to ``bl`` and ``gate``. The feedback units' own top-plate straps (0.32 fF a unit) are matched by the same estimate on every bitline unit. Row on the fine step at every corner.
-     - ``fine`` (row ``fine_step``, listed in ``signoff/pending`` at 62.249 mV at ss_cold)
+     - ``fine`` (row ``fine_step``, every corner)
    * - R23
      - A circuit fault patched into a drawn block's schematic reaches no column bench once the block has a layout key.
      - breaks a fault check

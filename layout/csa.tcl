@@ -3,7 +3,8 @@
 set size(pair)  {44.8 1.8 4}    ;# xm1, xm2
 set size(tail)  {36 1 9}        ;# xm0
 set size(fold)  {84 1 7}        ;# xm3, xm4
-set size(pcas)  {24 0.5 2}      ;# xm5, xm6
+set size(xm5)   {24 0.5 2}
+set size(xm6)   {48 0.5 4}
 set size(ncas)  {16 1 2}        ;# xm7, xm8
 set size(sink)  {12 3 2}        ;# xm9, xm10
 set size(xm25)  {2 1 1}
@@ -177,6 +178,8 @@ proc row_straps {level y rail x_rail shared casc_a casc_b nets} {
     }
     for {set k 0} {$k <= [get $casc_a nf]} {incr k} {
         tap $casc_a $k $at([expr {$k % 2 ? $node : $left}])
+    }
+    for {set k 0} {$k <= [get $casc_b nf]} {incr k} {
         tap $casc_b $k $at([expr {$k % 2 ? $out : $right}])
     }
     strap $at($supply) $x_rail [column $shared [expr {[get $shared nf] - 1}]]
@@ -192,8 +195,8 @@ proc row_straps {level y rail x_rail shared casc_a casc_b nets} {
 # amplifier devices
 
 sized fold pfet_01v8 $size(fold) 2
-sized xm5 pfet_01v8_lvt $size(pcas)
-sized xm6 pfet_01v8_lvt $size(pcas)
+sized xm5 pfet_01v8_lvt $size(xm5)
+sized xm6 pfet_01v8_lvt $size(xm6)
 sized sink nfet_01v8 $size(sink) 2
 sized xm7 nfet_01v8 $size(ncas)
 sized xm8 nfet_01v8 $size(ncas)

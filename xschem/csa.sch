@@ -54,13 +54,13 @@ C {devices/lab_pin.sym} 440 30 0 1 {name=l21 lab=n1}
 C {devices/lab_pin.sym} 440 -30 0 1 {name=l22 lab=f1}
 C {devices/lab_pin.sym} 400 0 0 0 {name=l23 lab=vcp}
 C {devices/lab_pin.sym} 440 0 0 1 {name=l24 lab=vdd}
-T {lvt cascode, short L, matches M6} 360 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 200 0 0 {name=M6 L=0.5 W=24 nf=2 mult=1 ad=3.48 as=6.96 pd=24.58 ps=49.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {lvt cascode, short L} 360 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 200 0 0 {name=M6 L=0.5 W=48 nf=4 mult=1 ad=6.96 as=10.44 pd=49.16 ps=73.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 440 230 0 1 {name=l25 lab=out}
 C {devices/lab_pin.sym} 440 170 0 1 {name=l26 lab=f2}
 C {devices/lab_pin.sym} 400 200 0 0 {name=l27 lab=ga}
 C {devices/lab_pin.sym} 440 200 0 1 {name=l28 lab=vdd}
-T {lvt cascode, gain from the boost, short L keeps f2 fast} 360 245 0 0 0.2 0.2 {}
+T {lvt cascode, gain from the boost, short L keeps f2 fast; wide for its Vdsat at out 1.17 V and 1.62 V} 360 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 400 0 0 {name=M7 L=1 W=16 nf=2 mult=1 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 370 0 1 {name=l29 lab=n1}
 C {devices/lab_pin.sym} 440 430 0 1 {name=l30 lab=s1}
