@@ -1,5 +1,6 @@
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
+export FLOW_HOME ?= /opt/orfs/flow
 export TMPDIR := /tmp
 
 cells := synapse csa bias comparator
@@ -7,7 +8,7 @@ netlists := $(cells:%=build/xschem/%.spice)
 drawn := csa comparator
 layouts := $(drawn:%=build/gds/%.gds)
 
-.PHONY: all netlists layouts pictures logic demo check test signoff crossings mismatch clean
+.PHONY: all netlists layouts pictures logic flow demo check test signoff crossings mismatch clean
 
 configs := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -48,6 +49,10 @@ build/logic/column_control.spice: build/logic/column_control.json scripts/write_
 	tclsh scripts/write_spice.tcl $< $@
 
 logic: build/logic/column_control.spice
+
+# stock OpenROAD flow, also the bench flow of signoff
+flow: logic
+	tclsh flow/column_control.tcl
 
 test:
 	tclsh tests/all.tcl

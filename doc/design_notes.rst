@@ -139,7 +139,7 @@ With the comparator's extraction in the column, count 8 after count 8 read 0.88 
 Crossings
 ---------
 
-The shortest bench of each block was run once outside CI at the crossings of the supply, temperature and passive ranges, with ``make crossings`` (``crossings/crossings.toml``, the column with the extracted csa and the comparator's schematic, at commit 54999b2). Every corner below passes every row of these benches except the project's fine step row at ff with high passives and the memory row at ff_hot_lowvdd, both listed in ``signoff/pending``.
+The shortest bench of each block was run once outside CI at the crossings of the supply, temperature and passive ranges, with ``make crossings`` (``crossings/crossings.toml``, the column with the extracted csa and comparator, at commit 496b85f, 9 CPU-minutes). Every corner below passes every row of these benches, and the decision noise stays under its 1.40 mV target.
 
 .. list-table::
    :header-rows: 1
@@ -157,23 +157,23 @@ The shortest bench of each block was run once outside CI at the crossings of the
      - 18
      - 18
    * - fine integral nonlinearity (count)
-     - 0.0015
-     - 0.0018
+     - 0.0017
+     - 0.0022
+     - 0.0019
+     - 0.0024
      - 0.0011
-     - 0.0052
-     - 0.0053
    * - fine step (mV a count)
-     - 62.38
-     - 62.38
+     - 62.48
+     - 62.48
+     - 62.49
+     - 62.36
      - 62.45
-     - 61.90
-     - 62.27
    * - phase margin, wide and reset (deg)
-     - 73.6, 86.8
-     - 72.4, 86.8
-     - 73.1, 85.9
-     - 78.0, 86.1
-     - 78.3, 84.1
+     - 69.3, 82.8
+     - 67.9, 80.8
+     - 67.7, 80.5
+     - 75.0, 84.8
+     - 73.3, 81.4
    * - bias start-up ratio
      - 1.00
      - 1.00
@@ -181,17 +181,17 @@ The shortest bench of each block was run once outside CI at the crossings of the
      - 1.00
      - 1.00
    * - decision noise at 85 C (mV)
-     - 1.30
+     - 1.21
+     - 1.21
+     - 1.38
+     - 1.08
      - 1.31
-     - 1.44
-     - 1.18
-     - 1.40
    * - comparator gain, tail Vds (mV), decisions
-     - 9.2, 138, 8
-     - 9.3, 141, 8
-     - 7.8, 138, 8
-     - 9.9, 246, 8
-     - 7.4, 242, 8
+     - 9.5, 138, 8
+     - 9.7, 141, 8
+     - 8.1, 138, 8
+     - 10.3, 246, 8
+     - 7.7, 242, 8
    * - reset, hold, wide, park switch (kOhm)
      - 3.8, 3.1, 1.1, 1.0
      - 5.4, 4.5, 1.4, 0.8
@@ -205,17 +205,17 @@ The shortest bench of each block was run once outside CI at the crossings of the
      - 1.5, 1.4
      - 3.7, 1.9
    * - held-reset step (mV)
+     - 0.11
+     - 0.21
      - 0.14
-     - 0.23
-     - 0.16
-     - 0.19
-     - 0.00
+     - 0.18
+     - -0.02
    * - previous cycle (mV)
-     - -0.18
-     - -0.11
-     - -0.27
-     - -0.21
-     - -0.44
+     - 0.07
+     - 0.17
+     - -0.10
+     - -0.05
+     - -0.05
 
 200-sample threshold record
 ---------------------------
@@ -226,3 +226,8 @@ Zero-count rows at the typical corner alone
 -------------------------------------------
 
 With their corner lists removed, so that they would follow the lock's four corners, the zero-count threshold rows were judged at tt alone in the sign-off run at commit 7710298, because a row with samples and no corners runs its mismatch at the typical corner. They and the margin rows now list all four corners. The figures of that run at the other corners were read from its sample logs: 6.34, 7.49 and 6.57 mV in the fine range and 6.39, 6.78 and 6.09 mV in the wide range at ss_cold, ff_hot and ff_hot_lowvdd.
+
+Power grid of the first floorplan
+---------------------------------
+
+With CORE_UTILIZATION = 30 the stock OpenROAD flow gave ``column_control`` a core 27.2 um tall and stopped at the power grid (PDN-0185). The platform's met5 straps start 13.6 um into the core and need 15.2 um beyond that. A 40 x 40 um die with a 30 um core failed the same way, since its rows fill only 27.2 um. The floorplan is now a fixed 45 x 45 um die with a 35 um core, which routes with no violation.

@@ -16,7 +16,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - ``rst_n`` cleared only the vector count. After ``rst_n`` just past ``phi_dec`` in the wide range, hold stayed set and the next reset kept 240 fC on Cf, so four 1-count vectors read 28 counts. A wide-to-fine change left a 4-count pedestal.
      - breaks operation
      - ``rst_n`` clears every flip-flop. ``range_wide`` is registered at ``phi_rst`` rising, and the fine range holds hold and the count clear.
-     - ``range_change`` (two wide vectors of 8 counts, ``rst_n`` and range change at 490 ns, fine count 0 against +0.5 count); the logic reset test is pending
+     - ``range_change`` (two wide vectors of 8 counts, ``rst_n`` and range change at 490 ns, fine count 0 against +0.5 count); ``logic`` (reset test with the phases idle and running, and random ``rst_n`` releases in every phase)
    * - R2
      - The lvt pair left its tail 0.04 to 0.09 V at a 0.60 to 0.65 V input, and the preamplifier gain fell to about 3 at ss_cold and ff_hot.
      - costs margin
@@ -26,7 +26,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - ``act_valid`` followed vector 3 only and never rose in the fine range.
      - breaks operation
      - ``act_valid`` is the fine range, or count 3, registered at ``phi_dec`` falling.
-     - ``fine`` and ``sweep`` count a decision as correct only with ``act_valid`` high; the logic bench is pending
+     - ``fine`` and ``sweep`` count a decision as correct only with ``act_valid`` high; ``logic`` checks ``act_valid`` at every decision in both ranges
    * - R4
      - The comparator precharged on the edge that opens hold, so its kick reached ``out`` and was frozen on Cf.
      - costs margin

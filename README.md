@@ -22,7 +22,7 @@ A count is one synapse whose input and weight bits are both set. Its plate rises
 
 ## Results
 
-The column is signed off with the csa simulated from its extracted layout (capacitance only) and the synapses, the bias cell, the comparator and the control logic as transistor-level schematics with junction areas and estimated wire loads. The comparator is drawn and passes DRC, LVS and its own clocked decisions on its extraction, but the column keeps its schematic, because ngspice crawls through the extracted comparator when the threshold lies far from the output (`doc/design_notes.rst`). The input device's operating point is reported from the csa's schematic. The real-number model is not written yet. Rows that are not met, and parts not built, are listed in `signoff/pending`. Threshold errors are |mean| + 3 sigma of 20 fixed-seed mismatch samples, referred to the integrator output.
+The column is signed off with the csa simulated from its extracted layout (capacitance only) and the synapses, the bias cell, the comparator and the control logic as transistor-level schematics with junction areas and estimated wire loads. The comparator is drawn and passes DRC, LVS and its own clocked decisions on its extraction, but the column keeps its schematic, because ngspice crawls through the extracted comparator when the threshold lies far from the output (`doc/design_notes.rst`). The input device's operating point is reported from the csa's schematic. The real-number model (`model/column_model.sv`) drives the logic bench with the architecture's nominal parameters, and its agreement with the transistors is not measured yet. Rows that are not met, and parts not built, are listed in `signoff/pending`. Threshold errors are |mean| + 3 sigma of 20 fixed-seed mismatch samples, referred to the integrator output.
 
 Figures are from the clean-clone run of `.ci/run` (`make check`) on 2026-12-24 at commit 7710298, on 8 cores. Rows marked extracted csa come from the column with the extracted csa and the schematic synapses, bias, comparator and logic.
 
@@ -50,6 +50,8 @@ Figures are from the clean-clone run of `.ci/run` (`make check`) on 2026-12-24 a
 | comparator offset at 0.65 V, \|mean\| + 3 sigma | 4.5 mV | | | 3.71 | | schematic, 20 samples |
 | comparator preamplifier gain, worst input level | 4 | 9.3 | 10.4 | 7.4 | 7.4 | schematic |
 
+The control logic is checked in Icarus Verilog by `bench/logic.tcl` (`signoff sim signoff/assaycolumn.toml logic --corner tt`), as RTL and as the Yosys netlist of kit cells, around the column model. Over 4000 cycles of random counts in both ranges, with range changes between vectors and `rst_n` released in every phase and gap, it finds 0 failures of `act` and `act_valid` against the signal table (1761 strobed decisions a design), and its reset test finds 0 unknown outputs with the phases idle and running. The run takes about 2 CPU-seconds, and a planted fault that keeps hold through a change of range gives 210 failures.
+
 The fine step, the previous-cycle row and the csa's gain at the top of the output range at ff_hot_lowvdd are not met and are listed in `signoff/pending` with their causes. The project's fine step row misses at ss_cold by 1.4 uV.
 
 The stretch rows of 6 mV threshold error are not met. The 200-sample record of `make mismatch` at ff_hot_lowvdd (schematic, commit a6fafe5, 2026-12-24) gives 8.96 mV in the fine range and 7.65 mV in the wide range at full scale, and 7.23 and 6.84 mV at zero counts.
@@ -58,6 +60,9 @@ The stretch rows of 6 mV threshold error are not met. The 200-sample record of `
 |---|---|---|
 | csa | 139.0 x 106.7 um, 14830 um2 | DRC (KLayout and Magic), LVS, open-loop gain on the extraction at four corners, a planted layout fault caught by LVS |
 | comparator | 28.1 x 110.0 um, 3092 um2 | DRC (KLayout and Magic), LVS, clocked decisions on the extraction at four corners |
+| column_control | 45 x 45 um die, 35 x 35 um core | stock OpenROAD flow: routing violations, and setup and hold slack at the slow and fast Liberty corners with a 5% derate |
+
+The stock OpenROAD flow places and routes the Yosys netlist of `column_control` (`flow/`) and leaves no routing violation. Each corner is then timed alone in OpenROAD on the routed database, with parasitics extracted by the kit's maximum and minimum OpenRCX rules. The worst setup and hold slacks are 3.165 and 1.769 ns at the slow corner (ss, 1.60 V, 100 C) and 3.408 and 0.504 ns at the fast corner (ff, 1.95 V, -40 C), from `signoff sim signoff/assaycolumn.toml flow --corner tt`. The SDC (`flow/column_control.sdc`) clocks the three phases at 500 ns with their bench edges and derates every delay by 5% early and late. It lets range_wide and rst_n change from 10 ns after to 4 ns before the phi_rst rising edge, gives dec 40 ns after phi_dec rises, and holds each output to 10 ns after the phase edge that sets it. The bench took 83 CPU-seconds (user plus system).
 
 ![csa layout](doc/csa_layout.png) ![comparator layout](doc/comparator_layout.png)
 
@@ -68,10 +73,11 @@ The whole `.ci/run` took 22 min 50 s on 8 cores and 172 CPU-minutes (user plus s
     make demo       # the whole column at tt, counts 0 to 8: output and decision of each
     make check      # the Tcl tests, then signoff on every configuration, then signoff/pending
     make crossings  # outside CI: the shortest bench of each block at the crossings of the ranges
+    make flow       # column_control through the stock OpenROAD flow in build/flow: violations and slack
     make mismatch   # outside CI: the threshold search with 200 fixed seeds at ff_hot_lowvdd
     make pictures   # the layout pictures in doc/, drawn by KLayout
 
-`make` alone builds the leaf netlists from the xschem schematics, the csa and comparator layouts from their Magic Tcl scripts (GDS in build/gds, never committed), and the control logic from its SystemVerilog (Yosys, then `scripts/write_spice.tcl` writes it as a subcircuit of kit cells). The tools are ngspice, xschem, Magic, Yosys, Tcl with tcllib, KLayout for the pictures, and the sign-off command `signoff`, which the project needs and does not contain. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending` with its reason.
+`make` alone builds the leaf netlists from the xschem schematics, the csa and comparator layouts from their Magic Tcl scripts (GDS in build/gds, never committed), and the control logic from its SystemVerilog (Yosys, then `scripts/write_spice.tcl` writes it as a subcircuit of kit cells). The tools are ngspice, xschem, Magic, Yosys, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts (found through FLOW_HOME), Tcl with tcllib, KLayout for the pictures, and the sign-off command `signoff`, which the project needs and does not contain. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending` with its reason.
 
 ## Layout of the repository
 
@@ -81,9 +87,11 @@ The whole `.ci/run` took 22 min 50 s on 8 cores and 172 CPU-minutes (user plus s
 | layout/ | Magic Tcl scripts of the csa and the comparator, and the picture script |
 | netlist/ | column.spice, the column above the leaves |
 | rtl/ | column_control.sv |
-| bench/ | ngspice benches and the threshold search |
+| model/ | column_model.sv, the real-number model of the column |
+| bench/ | ngspice benches, the threshold search and the logic bench |
+| flow/ | the stock OpenROAD flow's settings, the SDC of column_control, the flow script and its timing session |
 | scripts/ | Tcl measurement procedures, the synthesis script and the netlist writer |
-| tests/ | tcltest cases for the scripts, and the planted faults in tests/faults |
+| tests/ | tcltest cases for the scripts, the Icarus benches of the logic in tests/logic, and the planted faults in tests/faults |
 | signoff/ | the locked limits, the column's configuration, the csa and comparator layout configurations, the schematic review configuration and the pending list |
 | crossings/ | the configuration of the crossings outside the locked corners |
 | doc/ | design review table, design notes and layout pictures |
