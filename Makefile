@@ -8,7 +8,7 @@ netlists := $(cells:%=build/xschem/%.spice)
 drawn := csa comparator
 layouts := $(drawn:%=build/gds/%.gds)
 
-.PHONY: all netlists layouts pictures logic flow demo check test signoff crossings mismatch clean
+.PHONY: all netlists layouts pictures plots logic flow demo check test signoff crossings mismatch clean
 
 configs := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -79,6 +79,12 @@ crossings: all
 
 mismatch: all
 	signoff sim signoff/assaycolumn.toml threshold --corner ff_hot_lowvdd --samples 200 --out build/signoff/mismatch
+
+# outside CI: the datasheet's curves, from the fine, wide, stability and noise
+# benches at the four corners and the record of make mismatch
+plots: all
+	for bench in fine wide stability noise; do signoff sim signoff/assaycolumn.toml $$bench || exit 1; done
+	tclsh scripts/plots.tcl
 
 clean:
 	rm -rf build

@@ -94,6 +94,11 @@ while k < 6
   let ph = 180/pi*cph(loop)
   let f = real(frequency)
 
+  * loop gain in the wide range at out 0.9 V, for the datasheet
+  if k = 1
+    wrdata loop_wide_090.txt mag ph
+  end
+
   * first fall of the loop gain through 0 dB, interpolated in log frequency
   let found = 0
   let n = length(mag)

@@ -220,7 +220,9 @@ The shortest bench of each block was run once outside CI at the crossings of the
 200-sample threshold record
 ---------------------------
 
-``make mismatch`` ran the threshold search with 200 fixed seeds at ff_hot_lowvdd on 2026-12-24, at commit a6fafe5 with every block as its schematic. No sample left its bracket. The threshold error, |mean| plus 3 sigma, is 8.96 mV in the fine range at full scale (mean +2.59 mV, sigma 2.12 mV), 7.65 mV in the wide range (+1.33, 2.11), 7.23 mV at zero counts in the fine range (+1.18, 2.02) and 6.84 mV after four vectors of zero (+0.81, 2.01), against 12 mV. The run took 346 CPU-minutes on 4 cores.
+``make mismatch`` ran the threshold search with 200 fixed seeds at ff_hot_lowvdd on 2026-12-24, at commit 496b85f, with the csa and the comparator from their extracted layouts. No sample left its search open, and 35 to 43 cycles decided a sample. The threshold error, |mean| plus 3 sigma, is 6.21 mV in the fine range at full scale (mean +0.78 mV, sigma 1.81 mV), 6.96 mV in the wide range (+1.62, 1.78), 5.63 mV at zero counts in the fine range (+0.34, 1.76) and 5.31 mV after four vectors of zero (-0.05, 1.75), against 12 mV. The run took 217 CPU-minutes on 8 cores shared with other work.
+
+An earlier record at commit a6fafe5, with every block as its schematic, gave 8.96, 7.65, 7.23 and 6.84 mV.
 
 Zero-count rows at the typical corner alone
 -------------------------------------------
