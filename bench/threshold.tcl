@@ -57,30 +57,37 @@ proc level {text name} {
     expr {[ngspice::value $text $name] > $::supply / 2.0 ? 1 : 0}
 }
 
+# A stop on time equal to a value is missed where a step lands just past it,
+# and the transient then runs to its end, so each stop takes the first point
+# at or after its time, and a resume that meets no stop fails the search.
+proc run_until {time} {
+    ngspice::send $::spice "delete all"
+    ngspice::send $::spice "stop when time >= $time"
+    if {![string match "*condition met*" [ngspice::send $::spice resume]]} {
+        error "transient passed [format %.3g $time] s without stopping"
+    }
+}
+
 # runs the next cycle with count 0 or 8 and the given threshold, and returns
 # its act and act_valid; the output just before the decision is kept in ::out.
-# The levels of a cycle are set 10 ns before its reset, after the last
-# decision is latched, because a threshold step inside the reset leaves up to
-# 0.9 mV on the output at ss_cold.
+# The threshold is set 10 ns before the cycle's reset, after the last decision
+# is latched, because a step inside the reset leaves up to 0.9 mV on the
+# output at ss_cold, and the inputs 50 ns into the reset, where the pins allow.
 proc cycle {count threshold} {
     global spice cycle period supply last_cycle
     if {$cycle >= $last_cycle} {
         error "search still open after $last_cycle cycles"
     }
-    ngspice::send $spice "alter vin dc = [expr {$count > 0 ? $supply : 0}]"
     ngspice::send $spice "alter vth dc = $threshold"
+    if {$cycle > 0} {
+        run_until [expr {$cycle * $period + 50e-9}]
+    }
+    ngspice::send $spice "alter vin dc = [expr {$count > 0 ? $supply : 0}]"
     set decided [expr {$cycle * $period + 488e-9}]
     set sampled [expr {$cycle * $period + 418e-9}]
     incr cycle
-    ngspice::send $spice "delete all"
+    run_until [expr {$cycle * $period - 10e-9}]
 
-    # a stop on time equal to a value is missed where a step lands just past
-    # it, and the transient then runs to its end, so the stop takes the first
-    # point at or after it and a resume that meets no stop fails the search
-    ngspice::send $spice "stop when time >= [expr {$cycle * $period - 10e-9}]"
-    if {![string match "*condition met*" [ngspice::send $spice resume]]} {
-        error "transient passed the end of cycle [expr {$cycle - 1}] without stopping"
-    }
     set text [ngspice::send $spice "meas tran act_sample find v(act) at=$decided"]
     append text \n [ngspice::send $spice "meas tran valid_sample find v(act_valid) at=$decided"]
     append text \n [ngspice::send $spice "meas tran out_sample find v(xcol.out) at=$sampled"]
@@ -134,8 +141,9 @@ if {[catch {
     ngspice::send $spice "stop when time >= 50n"
     ngspice::send $spice "tran 10n [expr {($last_cycle + 1) * $period}]"
 
-    # cycle 0 is a lead-in, whose levels are those of the deck, because the operating point leaves the integrator
-    # open and one reset from it does not always settle the boost loops
+    # cycle 0 is a lead-in at the deck's levels, because the operating point
+    # leaves the integrator open and one reset from it does not always settle
+    # the boost loops
     cycle 0 $ideal_zero
 
     # fine trips lay 4 mV below to 7 mV above their ideal levels over the 80

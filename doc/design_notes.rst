@@ -134,7 +134,7 @@ The 0.21 mV left at ss_cold comes from the comparator. The bench moves the thres
 Threshold step inside the reset
 -------------------------------
 
-With the comparator's extraction in the column, count 8 after count 8 read 0.88 mV below count 8 after count 0 at ss_cold, and 0.04 to 0.13 mV at the other corners. The drawn comparator's input pair and cascode nodes recover more slowly from the 0.5 V threshold step than its schematic, and a step at 50 ns into the reset was not settled when reset opened 100 ns later. The same run with the step moved to 10 ns before the reset read 0.04 mV, and with it at the start of the reset 0.06 mV. The threshold is a static level in use, so its step belongs to the benches and not to the column, and every bench that changes the threshold between cycles now does so 10 ns before the reset, after the decision has been latched. The threshold search sets its inputs, threshold and range at the same point, so a change of range takes effect in the next cycle and the extra fine cycle at the range change is gone. ``history`` now reads 0.06, 0.11, 0.08 and -0.11 mV at tt, ss_cold, ff_hot and ff_hot_lowvdd, and the fine step is 62.41 to 62.47 mV a count. A threshold that must change while the column runs has to settle before ``phi_rst`` rises.
+With the comparator's extraction in the column, count 8 after count 8 read 0.88 mV below count 8 after count 0 at ss_cold, and 0.04 to 0.13 mV at the other corners. The drawn comparator's input pair and cascode nodes recover more slowly from the 0.5 V threshold step than its schematic, and a step at 50 ns into the reset was not settled when reset opened 100 ns later. The same run with the step moved to 10 ns before the reset read 0.04 mV, and with it at the start of the reset 0.06 mV. The threshold is a static level in use, so its step belongs to the benches and not to the column, and every bench that changes the threshold between cycles now does so 10 ns before the reset, after the decision has been latched. The threshold search sets its threshold and range at that point and its inputs 50 ns into the reset as before, because the input bits may change only while ``phi_rst`` is high. A change of range then takes effect in the next cycle, and the extra fine cycle at the range change is gone. ``history`` now reads 0.06, 0.11, 0.08 and -0.11 mV at tt, ss_cold, ff_hot and ff_hot_lowvdd, and the fine step is 62.41 to 62.47 mV a count. A threshold that must change while the column runs has to settle before ``phi_rst`` rises.
 
 Crossings
 ---------
@@ -220,7 +220,7 @@ The shortest bench of each block was run once outside CI at the crossings of the
 200-sample threshold record
 ---------------------------
 
-``make mismatch`` ran the threshold search with 200 fixed seeds at ff_hot_lowvdd on 2026-12-24, at commit 496b85f, with the csa and the comparator from their extracted layouts. No sample left its search open, and 35 to 43 cycles decided a sample. The threshold error, |mean| plus 3 sigma, is 6.21 mV in the fine range at full scale (mean +0.78 mV, sigma 1.81 mV), 6.96 mV in the wide range (+1.62, 1.78), 5.63 mV at zero counts in the fine range (+0.34, 1.76) and 5.31 mV after four vectors of zero (-0.05, 1.75), against 12 mV. The run took 217 CPU-minutes on 8 cores shared with other work.
+``make mismatch`` ran the threshold search with 200 fixed seeds at ff_hot_lowvdd on 2026-12-24, at commit 496b85f, with the csa and the comparator from their extracted layouts. In that version the search changed the input bits 10 ns before the reset, together with the threshold, and not 50 ns into it as it does now. No sample left its search open, and 35 to 43 cycles decided a sample. The threshold error, |mean| plus 3 sigma, is 6.21 mV in the fine range at full scale (mean +0.78 mV, sigma 1.81 mV), 6.96 mV in the wide range (+1.62, 1.78), 5.63 mV at zero counts in the fine range (+0.34, 1.76) and 5.31 mV after four vectors of zero (-0.05, 1.75), against 12 mV. The run took 217 CPU-minutes on 8 cores shared with other work.
 
 An earlier record at commit a6fafe5, with every block as its schematic, gave 8.96, 7.65, 7.23 and 6.84 mV.
 
