@@ -8,7 +8,7 @@ netlists := $(cells:%=build/xschem/%.spice)
 drawn := csa comparator
 layouts := $(drawn:%=build/gds/%.gds)
 
-.PHONY: all netlists layouts pictures plots logic flow demo check test signoff crossings mismatch clean
+.PHONY: all netlists layouts pictures plots logic flow demo check test signoff crossings mismatch model-records clean
 
 configs := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -85,6 +85,13 @@ mismatch: all
 plots: all
 	for bench in fine wide stability noise; do signoff sim signoff/assaycolumn.toml $$bench || exit 1; done
 	tclsh scripts/plots.tcl
+
+# outside CI: the model's fine output for every pattern of the input and weight
+# bits against the ideal line, with the model's nominal parameters
+model-records:
+	@mkdir -p build/model
+	iverilog -g2012 -o build/model/records.vvp bench/model/records.sv model/column_model.sv rtl/column_control.sv
+	vvp -n build/model/records.vvp | tee build/model/records.log
 
 clean:
 	rm -rf build

@@ -136,6 +136,13 @@ Threshold step inside the reset
 
 With the comparator's extraction in the column, count 8 after count 8 read 0.88 mV below count 8 after count 0 at ss_cold, and 0.04 to 0.13 mV at the other corners. The drawn comparator's input pair and cascode nodes recover more slowly from the 0.5 V threshold step than its schematic, and a step at 50 ns into the reset was not settled when reset opened 100 ns later. The same run with the step moved to 10 ns before the reset read 0.04 mV, and with it at the start of the reset 0.06 mV. The threshold is a static level in use, so its step belongs to the benches and not to the column, and every bench that changes the threshold between cycles now does so 10 ns before the reset, after the decision has been latched. The threshold search sets its threshold and range at that point and its inputs 50 ns into the reset as before, because the input bits may change only while ``phi_rst`` is high. A change of range then takes effect in the next cycle, and the extra fine cycle at the range change is gone. ``history`` now reads 0.06, 0.11, 0.08 and -0.11 mV at tt, ss_cold, ff_hot and ff_hot_lowvdd, and the fine step is 62.41 to 62.47 mV a count. A threshold that must change while the column runs has to settle before ``phi_rst`` rises.
 
+Model parameters from block runs
+--------------------------------
+
+The model bench (``bench/model.tcl``) takes the model's parameters at each corner from four short runs of the blocks and compares the model with the column on the output just before each decision, for fine counts 0 to 8 and one wide group of 8 counts a vector. One synapse on a bitline held at 1.15 V gives the charge a count and the plate step. An AC run of the bitline netlist gives its capacitance, and an AC run of the csa on that bitline, with its bias cell and the comparator as load, gives the open-loop gain at 0.9 V and the input gate's capacitance. A csa run with an ideal 80 fC current pulse into ``bl`` and the control's switch sequence from kit buffers gives the pedestal of each range, the held-reset step, the previous-cycle shift and both feedback capacitances, the latter with the gain error taken out. The comparator's offset is not taken, because only the output is compared. The four corners take about 2.5 CPU-minutes.
+
+The first synapse run gave 10.44 fC a count at tt, 2.9 % more than its 20.30 fF of MIM and strap, which would have put the model's count 8 about 14 mV below the column. The charge came from a measure that integrated the source's current over its saved points, which sample the plate's sub-nanosecond edge too coarsely. The current is now integrated on a 1 pF capacitor by a current-controlled source, which gives 10.15 fC. The model also had one pedestal for both ranges, but at zero counts the csa run's output sits 0.005 mV above 1.15 V in the fine range and 0.91 mV below it in the wide range at tt, as the column's does, so the model gained a wide-range pedestal. At ss_cold the wide outputs then read 1.28 mV below the model, because the csa run's first wide vector follows a full-scale fine cycle and its pedestal held the 0.60 mV previous-cycle shift that the model adds again. That share is now taken out of the wide pedestal, and the largest difference is 0.34, 0.78, 0.29 and 0.32 mV at tt, ss_cold, ff_hot and ff_hot_lowvdd (``signoff sim signoff/assaycolumn.toml model``), in the wide range at every corner.
+
 Crossings
 ---------
 

@@ -31,7 +31,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The comparator precharged on the edge that opens hold, so its kick reached ``out`` and was frozen on Cf.
      - costs margin
      - The comparator clock rises with ``phi_dec`` and falls with ``phi_rst``.
-     - ``wide`` at every corner; the model comparison is pending
+     - ``wide`` and ``model`` at every corner
    * - R5
      - Transmission gates at ``out`` and at a 0.90 V plate level have no channel between about 0.73 and 1.0 V at ss_cold.
      - breaks decisions and linearity at ss_cold

@@ -8,9 +8,11 @@ module column_model #(
     // Cgs of the input pair
     parameter real input_cap_ff      = 450.0,
     parameter real gain_db           = 80.0,
-    // The reset pedestal defaults to the injection share of the mean budget,
-    // the held step and the previous cycle to the zero they are designed for.
+    // The pedestals after a reset that clears Cf, in the fine and the wide
+    // range, default to the injection share of the mean budget, the held
+    // step and the previous cycle to the zero they are designed for.
     parameter real reset_pedestal_mv = 1.2,
+    parameter real wide_pedestal_mv  = reset_pedestal_mv,
     parameter real held_step_mv      = 0.0,
     // output shift after a full-scale cycle, scaled by the swing of the last one
     parameter real previous_cycle_mv = 0.0,
@@ -114,7 +116,7 @@ module column_model #(
 
         // injection as reset opens, on a cleared or a held Cf
         if (!rst && reset_closed) begin
-            fine_v -= 1e-3 * (hold ? held_step_mv : reset_pedestal_mv)
+            fine_v -= 1e-3 * (hold ? held_step_mv : wide ? wide_pedestal_mv : reset_pedestal_mv)
                     + 1e-3 * previous_cycle_mv * swing_v / full_scale_v;
             if (wide)
                 wide_v = fine_v;

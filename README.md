@@ -22,7 +22,7 @@ A count is one synapse whose input and weight bits are both set. Its plate rises
 
 ## Results
 
-The column is signed off with the csa simulated from its extracted layout (capacitance only) and the synapses, the bias cell, the comparator and the control logic as transistor-level schematics with junction areas and estimated wire loads. The comparator is drawn and passes DRC, LVS and its own clocked decisions on its extraction, but the column keeps its schematic, because ngspice crawls through the extracted comparator when the threshold lies far from the output (`doc/design_notes.rst`). The input device's operating point is reported from the csa's schematic. The real-number model (`model/column_model.sv`) drives the logic bench with the architecture's nominal parameters, and its agreement with the transistors is not measured yet. Rows that are not met, and parts not built, are listed in `signoff/pending`. Threshold errors are |mean| + 3 sigma of 20 fixed-seed mismatch samples, referred to the integrator output.
+The column is signed off with the csa simulated from its extracted layout (capacitance only) and the synapses, the bias cell, the comparator and the control logic as transistor-level schematics with junction areas and estimated wire loads. The comparator is drawn and passes DRC, LVS and its own clocked decisions on its extraction, but the column keeps its schematic, because ngspice crawls through the extracted comparator when the threshold lies far from the output (`doc/design_notes.rst`). The input device's operating point is reported from the csa's schematic. The real-number model (`model/column_model.sv`) drives the logic bench with the architecture's nominal parameters. The model bench (`bench/model.tcl`) gives it parameters from block runs at each corner and compares it with the column, with the extracted csa and comparator, on the output before each decision. Rows that are not met, and parts not built, are listed in `signoff/pending`. Threshold errors are |mean| + 3 sigma of 20 fixed-seed mismatch samples, referred to the integrator output.
 
 Figures are from the clean-clone run of `.ci/run` (`make check`) on 2026-12-24 at commit 7710298, on 8 cores. Rows marked extracted csa come from the column with the extracted csa and the schematic synapses, bias, comparator and logic.
 
@@ -44,6 +44,7 @@ Figures are from the clean-clone run of `.ci/run` (`make check`) on 2026-12-24 a
 | supply power, 2 MHz | 0.6 mW | 0.394 | | | | extracted csa |
 | step of each held reset (project row 0.3 mV) | | 0.16 mV | 0.12 mV | 0.19 mV | 0.00 mV | extracted csa |
 | previous cycle, count 8 after 8 less 8 after 0 (project row 0.3 mV) | | -0.23 mV | -0.29 mV | -0.26 mV | -0.44 mV | extracted csa |
+| model against the column, output before each decision, fine counts 0 to 8 and 8 to 32 counts wide (this commit) | 3 mV | 0.34 mV | 0.78 mV | 0.29 mV | 0.32 mV | model, extracted csa and comparator |
 | csa open-loop gain, worst over 0.62 to 1.17 V | 80 dB | 90.0 | 84.6 | 89.8 | 67.9 | csa schematic |
 | csa open-loop gain at 0.9 V | 80 dB | 92.6 | 90.8 | 92.6 | 88.8 | csa extraction alone |
 | csa input device inversion coefficient | 3 or more | 8.53 | 8.59 | 8.46 | 8.48 | csa schematic |
@@ -75,6 +76,7 @@ The whole `.ci/run` took 22 min 50 s on 8 cores and 172 CPU-minutes (user plus s
     make crossings  # outside CI: the shortest bench of each block at the crossings of the ranges
     make flow       # column_control through the stock OpenROAD flow in build/flow: violations and slack
     make mismatch   # outside CI: the threshold search with 200 fixed seeds at ff_hot_lowvdd
+    make model-records  # outside CI: the model's fine output for all 65536 input and weight patterns, nominal parameters
     make pictures   # the layout pictures in doc/, drawn by KLayout
 
 `make` alone builds the leaf netlists from the xschem schematics, the csa and comparator layouts from their Magic Tcl scripts (GDS in build/gds, never committed), and the control logic from its SystemVerilog (Yosys, then `scripts/write_spice.tcl` writes it as a subcircuit of kit cells). The tools are ngspice, xschem, Magic, Yosys, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts (found through FLOW_HOME), Tcl with tcllib, KLayout for the pictures, and the sign-off command `signoff`, which the project needs and does not contain. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending` with its reason.
