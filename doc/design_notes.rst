@@ -103,7 +103,7 @@ Each res_high_po load is drawn as six segments, whose five extra contact heads a
 Memory of the previous cycle on the extracted core
 --------------------------------------------------
 
-With the threshold of each cycle at its own full-scale or zero level, as the threshold search sets it, count 8 after count 8 read 1.3 mV below count 8 after count 0 at ss_cold with the extracted csa and comparator, against 0.3 mV. With the comparator's schematic in place of its extraction the same run read 0.33 mV. The bitline was still 0.2 mV from its final value when reset opened after a full-scale cycle, and the drawn comparator's cascode nodes, which carry 50 fF of wiring each, recover over hundreds of nanoseconds in the branch that turns off. With the extracted csa and the comparator's schematic (the column as signed off) the difference is 0.23 to 0.29 mV at tt, ss_cold and ff_hot and 0.44 mV at ff_hot_lowvdd, so the row stays in ``signoff/pending``, and the threshold search still sees one history.
+With the threshold of each cycle at its own full-scale or zero level, as the threshold search sets it, count 8 after count 8 read 1.3 mV below count 8 after count 0 at ss_cold with the extracted csa and comparator, against 0.3 mV. With the comparator's schematic in place of its extraction the same run read 0.33 mV. The bitline was still 0.2 mV from its final value when reset opened after a full-scale cycle, and the drawn comparator's cascode nodes, which carry 50 fF of wiring each, recover over hundreds of nanoseconds in the branch that turns off. With the extracted csa and the comparator's schematic (the column as signed off) the difference is 0.23 to 0.29 mV at tt, ss_cold and ff_hot and 0.44 mV at ff_hot_lowvdd, so the row stayed in ``signoff/pending`` at that point. The notes on the bias filters and on the threshold step inside the reset give the cause and the change that met it.
 
 Extracted comparator in the column
 ----------------------------------
@@ -227,7 +227,7 @@ The shortest bench of each block was run once outside CI at the crossings of the
 200-sample threshold record
 ---------------------------
 
-``make mismatch`` ran the threshold search with 200 fixed seeds at ff_hot_lowvdd on 2026-12-24, at commit 496b85f, with the csa and the comparator from their extracted layouts. In that version the search changed the input bits 10 ns before the reset, together with the threshold, and not 50 ns into it as it does now. No sample left its search open, and 35 to 43 cycles decided a sample. The threshold error, |mean| plus 3 sigma, is 6.21 mV in the fine range at full scale (mean +0.78 mV, sigma 1.81 mV), 6.96 mV in the wide range (+1.62, 1.78), 5.63 mV at zero counts in the fine range (+0.34, 1.76) and 5.31 mV after four vectors of zero (-0.05, 1.75), against 12 mV. The run took 217 CPU-minutes on 8 cores shared with other work.
+``make mismatch`` ran the threshold search with 200 fixed seeds at ff_hot_lowvdd on 2026-12-24, at commit 496b85f, with the csa and the comparator from their extracted layouts. In that version the search changed the input bits 10 ns before the reset, together with the threshold, and not 50 ns into it as it does now. No sample left its search open, and 35 to 43 cycles decided a sample. The threshold error, the absolute mean plus 3 sigma, is 6.21 mV in the fine range at full scale (mean +0.78 mV, sigma 1.81 mV), 6.96 mV in the wide range (+1.62, 1.78), 5.63 mV at zero counts in the fine range (+0.34, 1.76) and 5.31 mV after four vectors of zero (-0.05, 1.75), against 12 mV. The run took 217 CPU-minutes on 8 cores shared with other work.
 
 An earlier record at commit a6fafe5, with every block as its schematic, gave 8.96, 7.65, 7.23 and 6.84 mV.
 

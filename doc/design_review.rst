@@ -100,7 +100,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R18
      - CI took 154 CPU-minutes, 129 of them in the threshold search at 129 s a sample, before the fourth corner, the layouts, the model and the flow.
      - breaks CI
-     - The threshold search runs as one transient with a stop in each reset (46 cycles a sample against about 75), at trtol 15 and a 10 ns print step, which gave the same trips. The comparator's offset rows run at their worst corner alone.
+     - The threshold search runs as one transient with stops between cycles, at trtol 15 and a 10 ns print step, which gave the same trips, and predicts each wide trip from the fine one (35 cycles a sample against about 75). The comparator's offset rows run at their worst corner alone. The clean-clone CI at commit f43e304 took 135 CPU-minutes with every part of the specification in.
      - the CI log (CPU time in the README)
    * - R19
      - csa.sch placed about 400 unit capacitors one by one.

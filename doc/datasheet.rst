@@ -1,0 +1,352 @@
+assaycolumn datasheet
+=====================
+
+assaycolumn is the charge-integrating neuron at the foot of one column of a SKY130 analog multiply-accumulate tile. Eight charge synapses put 10 fC a count on a 64-row bitline, a folded-cascode charge-sensitive amplifier (csa) turns the summed charge into a voltage step at ``out``, and a clocked comparator compares ``out`` with ``vthresh`` to give the activation bit ``act``. Synapse and feedback capacitors are the same 20 fF MIM unit, so the conversion is set by capacitor ratios and device matching, and the column needs no per-column trim table.
+
+A count is one synapse whose input bit and weight bit are both set. Its plate rises by 0.5 V, and ``out`` falls from 1.15 V by 62.5 mV a count in the fine range (Cf = 160 fF, 8 counts full scale) or by 15.625 mV a count in the wide range (Cf = 640 fF, 32 counts accumulated over four vectors). For a threshold of T counts, ``vthresh`` is set to 1.15 V - T x step, and ``act`` is 1 when ``out`` lies below ``vthresh``.
+
+Operation
+---------
+
+The column runs from three phase clocks at 2 MHz. The control block ``column_control`` derives the switch signals from the phase edges with flip-flops, so that every ordering holds by construction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - High from
+     - To
+     - Column
+   * - ``phi_rst``
+     - 0 ns
+     - 150 ns
+     - the csa is reset and the plates return to ``vplate_lo``; Cf is cleared, or held in wide vectors 1 to 3; the comparator precharges
+   * - ``phi_int``
+     - 170 ns
+     - 400 ns
+     - hold releases Cf, the selected plates rise, and ``out`` settles
+   * - ``phi_dec``
+     - 420 ns
+     - 480 ns
+     - the comparator decides on the rising edge; ``act``, ``act_valid`` and the vector count update on the falling edge
+
+In the fine range every cycle is a decision, and ``act_valid`` strobes each one. In the wide range four vectors are accumulated in the charge domain, Cf is held across the three resets between them, and ``act_valid`` strobes the fourth decision. A change of ``range_wide`` clears the hold and the vector count, so the next reset clears Cf and an accumulation starts at vector 0. ``rst_n`` clears ``column_control`` asynchronously, and the first full cycle after its release is decided normally.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Timing and function
+   * - ``vdd``, ``vss``
+     - supply
+     - 1.62 to 1.98 V
+     - one supply for analog and logic
+   * - ``ibias``
+     - input
+     - 10 uA into the pin
+     - bias reference
+   * - ``vsum_ref``
+     - input
+     - 1.15 V
+     - summing-node reference, and the output level at zero counts
+   * - ``vplate_lo``, ``vplate_hi``
+     - input
+     - 0.10 V, 0.60 V
+     - synapse plate levels
+   * - ``vthresh``
+     - input
+     - 0.6 to 1.2 V
+     - decision threshold; a change must settle before ``phi_rst`` rises, because a 0.5 V step inside the reset leaves up to 0.9 mV on ``out`` at ss_cold
+   * - ``phi_rst``, ``phi_int``, ``phi_dec``
+     - input
+     - logic
+     - phases at 2 MHz, with the edges above
+   * - ``range_wide``
+     - input
+     - logic
+     - 0 fine, 1 wide; taken at each rising edge of ``phi_rst``
+   * - ``rst_n``
+     - input
+     - logic
+     - clears ``column_control``; may be released in any phase
+   * - ``in[7:0]``, ``w[7:0]``
+     - input
+     - logic
+     - input and weight bits; may change only while ``phi_rst`` is high
+   * - ``act``
+     - output
+     - logic
+     - activation bit, valid from the falling edge of ``phi_dec`` to the next one
+   * - ``act_valid``
+     - output
+     - logic
+     - high after every fine decision and every fourth wide one
+
+Operating conditions
+--------------------
+
+The column is specified from 1.62 to 1.98 V and from 0 to 85 C. It is signed off at four corners, with the kit's resistor and capacitor corners tied to the transistors' as listed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - Passives
+   * - tt
+     - tt
+     - 1.80 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - ss
+     - 1.62 V
+     - 0 C
+     - high
+   * - ff_hot
+     - ff
+     - 1.98 V
+     - 85 C
+     - low
+   * - ff_hot_lowvdd
+     - ff
+     - 1.62 V
+     - 85 C
+     - low
+
+The shortest bench of each block was also run at ss at 1.62 and 1.98 V and 0 C, at ss with low passives and at ff at 1.98 V and 85 C with high passives (``make crossings``), and every row held there.
+
+Characteristics
+---------------
+
+Figures are from the clean-clone run of ``.ci/run`` on 2026-12-24 at commit f43e304, where every configuration ended in SIGNOFF PASS, unless the run column names another. Minimum and maximum are taken over the four corners, and the typical value is the one at tt. Extracted means the column with the csa and the comparator simulated from their extracted layouts and the synapses, bitline, bias cell and logic as schematics. Threshold errors are referred to the integrator output and include the comparator. The noise is an estimate from ``.noise``, because ngspice has no periodic noise analysis: the bitline's noise in reset times the charge gain, the output's noise while integrating and the comparator's input noise, added in power.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Min
+     - Typical (tt)
+     - Max
+     - Source
+     - Run
+   * - Threshold error, fine, full scale (\|mean\| plus 3 sigma)
+     - 12 mV
+     - 5.59 mV
+     - 5.59 mV
+     - 7.36 mV
+     - extracted, 20 samples a corner
+     - threshold
+   * - Threshold error, wide, full scale
+     - 12 mV
+     - 5.51 mV
+     - 6.42 mV
+     - 8.13 mV
+     - extracted, 20 samples a corner
+     - threshold
+   * - Threshold error, fine, zero counts
+     - 12 mV
+     - 5.54 mV
+     - 5.54 mV
+     - 6.79 mV
+     - extracted, 20 samples a corner
+     - threshold
+   * - Threshold error, wide, four vectors of zero
+     - 12 mV
+     - 5.82 mV
+     - 6.17 mV
+     - 6.75 mV
+     - extracted, 20 samples a corner
+     - threshold
+   * - Threshold error, 200 samples at ff_hot_lowvdd, fine and wide
+     - 12 mV
+     -
+     -
+     - 6.21, 6.96 mV
+     - extracted
+     - make mismatch, commit 496b85f
+   * - Correct fine decisions, counts 0 to 8, half a count either side
+     - 18 of 18
+     - 18
+     - 18
+     - 18
+     - extracted
+     - fine
+   * - Correct fine decisions against all ten thresholds
+     - 90 of 90
+     -
+     - 90
+     -
+     - extracted
+     - sweep
+   * - Fine integral nonlinearity
+     - 0.2 count
+     - 0.0011
+     - 0.0015
+     - 0.0058
+     - extracted
+     - fine
+   * - Wide integral nonlinearity, 0 to 32 counts
+     - 0.5 count
+     - 0.035
+     - 0.044
+     - 0.053
+     - extracted
+     - wide
+   * - Fine step a count
+     -
+     - 62.42 mV
+     - 62.47 mV
+     - 62.47 mV
+     - extracted
+     - fine
+   * - Phase margin, wide range, out 0.65 to 1.15 V
+     - 55 deg
+     - 71.2 deg
+     - 71.9 deg
+     - 73.3 deg
+     - extracted
+     - stability
+   * - Phase margin, reset
+     - 55 deg
+     - 81.4 deg
+     - 84.5 deg
+     - 84.5 deg
+     - extracted
+     - stability
+   * - Bias start-up, settled ratio of the worst branch
+     - 0.95 to 1.05
+     - 1.00
+     - 1.00
+     - 1.00
+     - schematic
+     - startup
+   * - Noise at the decision, 85 C, estimate from .noise
+     - 1.5 mV rms
+     - 1.09 mV
+     - 1.19 mV
+     - 1.32 mV
+     - extracted
+     - noise
+   * - Supply power, 2 MHz, bench sources excluded
+     - 0.6 mW
+     -
+     - 0.391 mW
+     -
+     - extracted
+     - power
+   * - Model against the transistors, output before each decision
+     - 3 mV
+     - 0.29 mV
+     - 0.34 mV
+     - 0.78 mV
+     - model, extracted
+     - model
+   * - Csa open-loop gain, out 0.62 to 1.17 V
+     -
+     - 81.2 dB
+     - 91.7 dB
+     - 91.7 dB
+     - csa schematic
+     - csa_op in signoff/review.toml
+   * - Comparator offset, \|mean\| + 3 sigma, at 0.65 V
+     -
+     -
+     -
+     - 3.26 mV
+     - extracted, 20 samples at ff_hot
+     - comparator
+   * - Comparator preamplifier gain, worst input level
+     -
+     - 7.7
+     - 9.7
+     - 10.9
+     - extracted
+     - comparator
+   * - Logic bench failures, RTL and netlist
+     - 0
+     -
+     - 0
+     -
+     - RTL and kit-cell netlist
+     - logic
+   * - Unknown outputs after rst_n
+     - 0
+     -
+     - 0
+     -
+     - RTL and kit-cell netlist
+     - logic
+   * - Routing violations of the stock flow
+     - 0
+     -
+     - 0
+     -
+     - routed column_control
+     - flow
+   * - Setup, hold slack, slow corner, 5 % derate
+     - 0 ns
+     -
+     - 3.165, 1.769 ns
+     -
+     - routed column_control
+     - flow
+   * - Setup, hold slack, fast corner, 5 % derate
+     - 0 ns
+     -
+     - 3.408, 0.504 ns
+     -
+     - routed column_control
+     - flow
+
+Curves
+------
+
+.. image:: transfer.png
+
+Output less its ideal line, from the fine and wide benches at the four corners. The fine range is read before each decision of counts 0 to 8, and the wide range after every vector of staircases that cover 0 to 32 counts.
+
+.. image:: threshold_record.png
+
+Threshold error at full scale over the 200 fixed seeds of ``make mismatch`` at ff_hot_lowvdd.
+
+.. image:: loop_gain.png
+
+Loop gain in the wide range at ``out`` = 0.9 V, from the stability bench, with the comparator as load.
+
+.. image:: noise_spectrum.png
+
+Noise densities at ff_hot and 85 C from ``.noise``: the bitline while reset holds it, and ``out`` while the csa integrates. The decision noise adds the first, times the charge gain (Cdet + Cgate)/Cf, to the second and to the comparator's input noise, in power.
+
+Layout
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size
+     - Area
+   * - csa, with its switches and 32 feedback units
+     - 140.6 x 113.6 um
+     - 15968 um2
+   * - comparator
+     - 28.1 x 110.0 um
+     - 3092 um2
+   * - column_control, stock OpenROAD flow
+     - 45 x 45 um die
+     - 2025 um2
+
+The synapses, the bitline and the bias cell are not drawn, and the column simulates them as schematics with junction areas and estimated wire loads.
+
+.. image:: csa_layout.png
+
+.. image:: comparator_layout.png

@@ -22,52 +22,59 @@ A count is one synapse whose input and weight bits are both set. Its plate rises
 
 ## Results
 
-The column is signed off with the csa simulated from its extracted layout (capacitance only) and the synapses, the bias cell, the comparator and the control logic as transistor-level schematics with junction areas and estimated wire loads. The comparator is drawn and passes DRC, LVS and its own clocked decisions on its extraction, but the column keeps its schematic, because ngspice crawls through the extracted comparator when the threshold lies far from the output (`doc/design_notes.rst`). The input device's operating point is reported from the csa's schematic. The real-number model (`model/column_model.sv`) drives the logic bench with the architecture's nominal parameters. The model bench (`bench/model.tcl`) gives it parameters from block runs at each corner and compares it with the column, with the extracted csa and comparator, on the output before each decision. Rows that are not met, and parts not built, are listed in `signoff/pending`. Threshold errors are |mean| + 3 sigma of 20 fixed-seed mismatch samples, referred to the integrator output.
+The column is signed off with the csa and the comparator simulated from their extracted layouts (capacitance only), and the synapses, the bitline, the bias cell and the control logic as transistor-level schematics with junction areas and estimated wire loads. The input device's operating point is reported from the csa's schematic. The real-number model (`model/column_model.sv`) takes its parameters from block runs at each corner and is compared with the column by the model bench. `signoff/pending` holds no unmet row and no unbuilt part, only a find in a file that the project does not edit. Threshold errors are |mean| + 3 sigma of 20 fixed-seed mismatch samples, referred to the integrator output. The datasheet (`doc/datasheet.rst`) gives the same figures with their curves.
 
-Figures are from the clean-clone run of `.ci/run` (`make check`) on 2026-12-24 at commit 7710298, on 8 cores. Rows marked extracted csa come from the column with the extracted csa and the schematic synapses, bias, comparator and logic.
+Figures are from the clean-clone run of `.ci/run` (`make check`) on 2026-12-24 at commit f43e304, on 8 cores, where every configuration ended in SIGNOFF PASS. Extracted means the column with the extracted csa and comparator.
 
 | Figure | Limit | tt | ss_cold | ff_hot | ff_hot_lowvdd | Source |
 |---|---|---|---|---|---|---|
-| threshold error, fine, full scale | 12 mV | 7.32 mV | 7.28 mV | 9.01 mV | 8.69 mV | extracted csa, 20 samples |
-| threshold error, wide, full scale | 12 mV | 6.41 mV | 5.53 mV | 8.42 mV | 7.92 mV | extracted csa, 20 samples |
-| threshold error, fine, zero counts | 12 mV | 5.75 mV | 6.34 mV | 7.49 mV | 6.57 mV | extracted csa, 20 samples |
-| threshold error, wide, four vectors of zero | 12 mV | 5.37 mV | 6.39 mV | 6.78 mV | 6.09 mV | extracted csa, 20 samples |
-| fine decisions, half a count either side | 18 | 18 | 18 | 18 | 18 | extracted csa |
-| fine decisions, all ten thresholds | 90 | 90 | | | | extracted csa |
-| fine integral nonlinearity | 0.2 count | 0.0021 | 0.0040 | 0.0017 | 0.0053 | extracted csa |
-| wide integral nonlinearity, 0 to 32 counts | 0.5 count | 0.046 | 0.034 | 0.057 | 0.036 | extracted csa |
-| fine step (project row 62.25 to 62.75 mV) | | 62.33 mV | 62.249 mV | 62.30 mV | 62.27 mV | extracted csa |
-| phase margin, wide range, worst of three output levels | 55 deg | 75.7 | 74.9 | 76.8 | 78.3 | extracted csa |
-| phase margin, reset, worst of hold open and closed | 55 deg | 86.7 | 87.4 | 84.8 | 84.1 | extracted csa |
+| threshold error, fine, full scale | 12 mV | 5.59 mV | 5.76 mV | 7.36 mV | 6.46 mV | extracted, 20 samples |
+| threshold error, wide, full scale | 12 mV | 6.42 mV | 5.51 mV | 8.13 mV | 7.33 mV | extracted, 20 samples |
+| threshold error, fine, zero counts | 12 mV | 5.54 mV | 6.31 mV | 6.79 mV | 6.38 mV | extracted, 20 samples |
+| threshold error, wide, four vectors of zero | 12 mV | 6.17 mV | 6.75 mV | 6.62 mV | 5.82 mV | extracted, 20 samples |
+| fine decisions, half a count either side | 18 | 18 | 18 | 18 | 18 | extracted |
+| fine decisions, all ten thresholds | 90 | 90 | | | | extracted |
+| fine integral nonlinearity | 0.2 count | 0.0015 | 0.0058 | 0.0013 | 0.0011 | extracted |
+| wide integral nonlinearity, 0 to 32 counts | 0.5 count | 0.044 | 0.038 | 0.053 | 0.035 | extracted |
+| fine step (project row 62.25 to 62.75 mV) | | 62.47 mV | 62.42 mV | 62.46 mV | 62.45 mV | extracted |
+| phase margin, wide range, worst of three output levels | 55 deg | 71.9 | 71.2 | 73.0 | 73.3 | extracted |
+| phase margin, reset, worst of hold open and closed | 55 deg | 84.5 | 84.4 | 82.5 | 81.4 | extracted |
 | bias start-up, worst branch 5 us after the ramp over its value 50 us later | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | 1.00 | schematic |
-| noise at the decision, 85 C, estimate from .noise | 1.5 mV | 1.29 | 1.18 | 1.43 | 1.40 | extracted csa |
-| supply power, 2 MHz | 0.6 mW | 0.394 | | | | extracted csa |
-| step of each held reset (project row 0.3 mV) | | 0.16 mV | 0.12 mV | 0.19 mV | 0.00 mV | extracted csa |
-| previous cycle, count 8 after 8 less 8 after 0 (project row 0.3 mV) | | -0.23 mV | -0.29 mV | -0.26 mV | -0.44 mV | extracted csa |
-| model against the column, output before each decision, fine counts 0 to 8 and 8 to 32 counts wide (this commit) | 3 mV | 0.34 mV | 0.78 mV | 0.29 mV | 0.32 mV | model, extracted csa and comparator |
-| csa open-loop gain, worst over 0.62 to 1.17 V | 80 dB | 90.0 | 84.6 | 89.8 | 67.9 | csa schematic |
-| csa open-loop gain at 0.9 V | 80 dB | 92.6 | 90.8 | 92.6 | 88.8 | csa extraction alone |
-| csa input device inversion coefficient | 3 or more | 8.53 | 8.59 | 8.46 | 8.48 | csa schematic |
-| comparator offset at 0.65 V, \|mean\| + 3 sigma | 4.5 mV | | | 3.71 | | schematic, 20 samples |
-| comparator preamplifier gain, worst input level | 4 | 9.3 | 10.4 | 7.4 | 7.4 | schematic |
+| noise at the decision, 85 C, estimate from .noise | 1.5 mV | 1.19 | 1.09 | 1.32 | 1.31 | extracted |
+| supply power, 2 MHz | 0.6 mW | 0.391 | | | | extracted |
+| model against the column, output before each decision | 3 mV | 0.34 mV | 0.78 mV | 0.29 mV | 0.32 mV | model, extracted |
+| step of each held reset (project row 0.3 mV) | | 0.15 mV | 0.10 mV | 0.17 mV | -0.02 mV | extracted |
+| previous cycle, worst of counts 8 and 0 (project row 0.3 mV) | | 0.05 mV | 0.06 mV | 0.07 mV | -0.05 mV | extracted |
+| csa open-loop gain, worst over 0.62 to 1.17 V | 80 dB | 91.7 | 88.6 | 90.5 | 81.2 | csa schematic |
+| csa open-loop gain at 0.9 V | 80 dB | 94.6 | 92.8 | 94.5 | 91.1 | csa extraction alone |
+| csa input device inversion coefficient | 3 or more | 4.07 | 3.90 | 4.44 | 4.45 | csa schematic |
+| comparator offset at 0.65 V, \|mean\| + 3 sigma | 4.5 mV | | | 3.26 | | extracted, 20 samples |
+| comparator preamplifier gain, worst input level | 4 | 9.7 | 10.9 | 7.7 | 7.7 | extracted |
 
-The control logic is checked in Icarus Verilog by `bench/logic.tcl` (`signoff sim signoff/assaycolumn.toml logic --corner tt`), as RTL and as the Yosys netlist of kit cells, around the column model. Over 4000 cycles of random counts in both ranges, with range changes between vectors and `rst_n` released in every phase and gap, it finds 0 failures of `act` and `act_valid` against the signal table (1761 strobed decisions a design), and its reset test finds 0 unknown outputs with the phases idle and running. The run takes about 2 CPU-seconds, and a planted fault that keeps hold through a change of range gives 210 failures.
+The stretch rows of 6 mV threshold error are met in the fine range at tt and ss_cold and in the wide range at ss_cold, and not elsewhere. The 200-sample record of `make mismatch` at ff_hot_lowvdd (commit 496b85f, 2026-12-24, extracted) gives 6.21 mV in the fine range and 6.96 mV in the wide range at full scale, and 5.63 and 5.31 mV at zero counts. `make model-records` runs the model with its nominal parameters over all 65536 patterns of the input and weight bits, and the worst fine output lies 1.81 mV (0.029 count) from the ideal line.
 
-The fine step, the previous-cycle row and the csa's gain at the top of the output range at ff_hot_lowvdd are not met and are listed in `signoff/pending` with their causes. The project's fine step row misses at ss_cold by 1.4 uV.
+The control logic is checked in Icarus Verilog by `bench/logic.tcl` (`signoff sim signoff/assaycolumn.toml logic --corner tt`), as RTL and as the Yosys netlist of kit cells, around the column model. Over 4000 cycles of random counts in both ranges, with range changes between vectors and `rst_n` released in every phase and gap, it finds 0 failures of `act` and `act_valid` against the signal table (1761 strobed decisions a design), and its reset test finds 0 unknown outputs with the phases idle and running. A planted fault that keeps hold through a change of range gives 210 failures.
 
-The stretch rows of 6 mV threshold error are not met. The 200-sample record of `make mismatch` at ff_hot_lowvdd (schematic, commit a6fafe5, 2026-12-24) gives 8.96 mV in the fine range and 7.65 mV in the wide range at full scale, and 7.23 and 6.84 mV at zero counts.
+The stock OpenROAD flow places and routes the Yosys netlist of `column_control` (`flow/`) and leaves no routing violation. Each corner is then timed alone in OpenROAD on the routed database, with parasitics extracted by the kit's maximum and minimum OpenRCX rules. The worst setup and hold slacks are 3.165 and 1.769 ns at the slow corner (ss, 1.60 V, 100 C) and 3.408 and 0.504 ns at the fast corner (ff, 1.95 V, -40 C). The SDC (`flow/column_control.sdc`) clocks the three phases at 500 ns with their bench edges and derates every delay by 5% early and late. It lets range_wide and rst_n change from 10 ns after to 4 ns before the phi_rst rising edge, gives dec 40 ns after phi_dec rises, and holds each output to 10 ns after the phase edge that sets it.
 
 | Block | Area | Checks |
 |---|---|---|
-| csa | 139.0 x 106.7 um, 14830 um2 | DRC (KLayout and Magic), LVS, open-loop gain on the extraction at four corners, a planted layout fault caught by LVS |
+| csa | 140.6 x 113.6 um, 15968 um2 | DRC (KLayout and Magic), LVS, open-loop gain on the extraction at four corners, a planted layout fault caught by LVS |
 | comparator | 28.1 x 110.0 um, 3092 um2 | DRC (KLayout and Magic), LVS, clocked decisions on the extraction at four corners |
 | column_control | 45 x 45 um die, 35 x 35 um core | stock OpenROAD flow: routing violations, and setup and hold slack at the slow and fast Liberty corners with a 5% derate |
 
-The stock OpenROAD flow places and routes the Yosys netlist of `column_control` (`flow/`) and leaves no routing violation. Each corner is then timed alone in OpenROAD on the routed database, with parasitics extracted by the kit's maximum and minimum OpenRCX rules. The worst setup and hold slacks are 3.165 and 1.769 ns at the slow corner (ss, 1.60 V, 100 C) and 3.408 and 0.504 ns at the fast corner (ff, 1.95 V, -40 C), from `signoff sim signoff/assaycolumn.toml flow --corner tt`. The SDC (`flow/column_control.sdc`) clocks the three phases at 500 ns with their bench edges and derates every delay by 5% early and late. It lets range_wide and rst_n change from 10 ns after to 4 ns before the phi_rst rising edge, gives dec 40 ns after phi_dec rises, and holds each output to 10 ns after the phase edge that sets it. The bench took 83 CPU-seconds (user plus system).
-
 ![csa layout](doc/csa_layout.png) ![comparator layout](doc/comparator_layout.png)
 
-The whole `.ci/run` took 22 min 50 s on 8 cores and 172 CPU-minutes (user plus system), against a budget of 160. Most of it is the threshold search: 80 samples at about 100 s each with 8 runs sharing the machine, 46 column cycles a sample. The layout configurations take under a minute each.
+The whole `.ci/run` took 18 min 13 s on 8 cores and 135 CPU-minutes (user plus system), against a budget of 160. The benches below were timed with `signoff sim` at the four corners during this work, in CPU-seconds (user plus system), the comparator, release and range_change benches before the last change of the bias cell; the threshold search is the rest of the total, about 99 CPU-minutes for 80 samples of 35 column cycles each.
+
+| Bench | CPU-s | Bench | CPU-s | Bench | CPU-s |
+|---|---|---|---|---|---|
+| comparator (with 20 samples at ff_hot) | 452 | model | 158 | history | 45 |
+| wide | 231 | fine | 156 | range_change | 42 |
+| sweep (tt) | 150 | release | 83 | noise | 32 |
+| flow | 78 | synapse_switches | 74 | power (tt) | 19 |
+| stability | 63 | pedestal | 50 | startup | 16 |
+| csa_switches | 8 | logic | 2 | | |
 
 ## Use
 
@@ -78,8 +85,9 @@ The whole `.ci/run` took 22 min 50 s on 8 cores and 172 CPU-minutes (user plus s
     make mismatch   # outside CI: the threshold search with 200 fixed seeds at ff_hot_lowvdd
     make model-records  # outside CI: the model's fine output for all 65536 input and weight patterns, nominal parameters
     make pictures   # the layout pictures in doc/, drawn by KLayout
+    make plots      # outside CI: the datasheet's curves in doc/, from the benches and the record of make mismatch (gnuplot)
 
-`make` alone builds the leaf netlists from the xschem schematics, the csa and comparator layouts from their Magic Tcl scripts (GDS in build/gds, never committed), and the control logic from its SystemVerilog (Yosys, then `scripts/write_spice.tcl` writes it as a subcircuit of kit cells). The tools are ngspice, xschem, Magic, Yosys, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts (found through FLOW_HOME), Tcl with tcllib, KLayout for the pictures, and the sign-off command `signoff`, which the project needs and does not contain. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending` with its reason.
+`make` alone builds the leaf netlists from the xschem schematics, the csa and comparator layouts from their Magic Tcl scripts (GDS in build/gds, never committed), and the control logic from its SystemVerilog (Yosys, then `scripts/write_spice.tcl` writes it as a subcircuit of kit cells). The tools are ngspice, xschem, Magic, Yosys, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts (found through FLOW_HOME), Tcl with tcllib, KLayout for the pictures, gnuplot for the curves, and the sign-off command `signoff`, which the project needs and does not contain. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending` with its reason.
 
 ## Layout of the repository
 
@@ -96,4 +104,4 @@ The whole `.ci/run` took 22 min 50 s on 8 cores and 172 CPU-minutes (user plus s
 | tests/ | tcltest cases for the scripts, the Icarus benches of the logic in tests/logic, and the planted faults in tests/faults |
 | signoff/ | the locked limits, the column's configuration, the csa and comparator layout configurations, the schematic review configuration and the pending list |
 | crossings/ | the configuration of the crossings outside the locked corners |
-| doc/ | design review table, design notes and layout pictures |
+| doc/ | datasheet, design review table, design notes, the datasheet's curves and the layout pictures |
