@@ -240,3 +240,8 @@ Power grid of the first floorplan
 ---------------------------------
 
 With CORE_UTILIZATION = 30 the stock OpenROAD flow gave ``column_control`` a core 27.2 um tall and stopped at the power grid (PDN-0185). The platform's met5 straps start 13.6 um into the core and need 15.2 um beyond that. A 40 x 40 um die with a 30 um core failed the same way, since its rows fill only 27.2 um. The floorplan is now a fixed 45 x 45 um die with a 35 um core, which routes with no violation.
+
+Logic bench in Icarus
+---------------------
+
+Three faults of the first logic bench came from the simulator and the bench, not from the logic. Icarus 13 returned 13 for ``$countones`` of 0xff & 0x0f, so the model counts the set bits one by one. An unknown ``wide`` at time 0 turned a conditional between two reals into 0/0, and the NaN stayed in the model's residue term, so the model now chooses the range with an if and an else. An ``rst_n`` given its value where it is declared makes no falling edge, so the flip-flops of the RTL stayed unknown; the bench now drives every input at time 0. The first reset test was also too weak, because its running case had been cleared by the phases before ``rst_n`` came. It now asserts ``rst_n`` while ``act`` and ``act_valid`` are still unknown, and releases it in each phase and gap.

@@ -82,11 +82,13 @@ C {devices/lab_pin.sym} 860 30 0 1 {name=l40 lab=pc1}
 C {devices/lab_pin.sym} 860 -30 0 1 {name=l41 lab=vdd}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l42 lab=vbp}
 C {devices/lab_pin.sym} 860 0 0 1 {name=l43 lab=vdd}
+T {comparator branch, a folding-source copy on vbp} 780 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 200 0 0 {name=M11 L=0.5 W=9 nf=1 mult=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 860 230 0 1 {name=l44 lab=vbc}
 C {devices/lab_pin.sym} 860 170 0 1 {name=l45 lab=pc1}
 C {devices/lab_pin.sym} 820 200 0 0 {name=l46 lab=vcp}
 C {devices/lab_pin.sym} 860 200 0 1 {name=l47 lab=vdd}
+T {cascode like M5, so the copy keeps the folding sources' Vsd} 780 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 400 0 0 {name=M12 L=1 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 370 0 1 {name=l48 lab=vbc}
 C {devices/lab_pin.sym} 860 430 0 1 {name=l49 lab=vss}
@@ -110,7 +112,7 @@ C {devices/lab_pin.sym} 1300 30 0 1 {name=l1006 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1350 0 0 0 {name=C4 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1350 -30 0 1 {name=l1007 lab=vbn}
 C {devices/lab_pin.sym} 1350 30 0 1 {name=l1008 lab=vss}
-T {vbn filter, 4 x 1 pF, keeps reference noise out of the tail and boost loads} 1140 -120 0 0 0.2 0.2 {}
+T {vbn filter, 4 x 1 pF, keeps reference noise out of the tail and boost loads; 1 pF carried the kick of a full-scale cycle into the next reset} 1140 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 0 0 0 {name=C5 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 -30 0 1 {name=l1101 lab=vbp}
 C {devices/lab_pin.sym} 1800 30 0 1 {name=l1102 lab=vss}
@@ -123,4 +125,4 @@ C {devices/lab_pin.sym} 1900 30 0 1 {name=l1106 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1950 0 0 0 {name=C8 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1950 -30 0 1 {name=l1107 lab=vbp}
 C {devices/lab_pin.sym} 1950 30 0 1 {name=l1108 lab=vss}
-T {vbp filter, 4 x 1 pF, keeps reference noise out of the folding sources} 1740 -120 0 0 0.2 0.2 {}
+T {vbp filter, 4 x 1 pF, keeps reference noise out of the folding sources; 1 pF carried the kick of a full-scale cycle into the next reset} 1740 -120 0 0 0.2 0.2 {}
