@@ -17,6 +17,10 @@ set resolution 0.0005
 set period 500e-9
 set last_cycle 120
 
+# half-width of the fine bracket around the first cycle's prediction, about twice the
+# comparator's offset sigma; a trip beyond it moves the bracket
+set margin 0.002
+
 # The whole search is one transient. It stops 50 ns into the reset of every
 # cycle, where the inputs, the threshold and the range for the next cycle are
 # set, so each bisection step costs only the cycles that it decides and no
@@ -68,11 +72,18 @@ proc run_until {time} {
     }
 }
 
-# runs the next cycle with count 0 or 8 and the given threshold, and returns
-# its act and act_valid; the output just before the decision is kept in ::out.
-# The threshold is set 10 ns before the cycle's reset, after the last decision
-# is latched, because a step inside the reset leaves up to 0.9 mV on the
-# output at ss_cold, and the inputs 50 ns into the reset, where the pins allow.
+# the level that the comparator holds against vthresh
+proc seen {out reset} {
+    return $out
+}
+
+# Runs the next cycle with count 0 or 8 and the given threshold, and returns
+# its act and act_valid. The output at the end of the reset and just before
+# the decision are kept in ::reset and ::out, and the level the comparator
+# sees in ::seen. The threshold is set 10 ns before the cycle's reset, after
+# the last decision is latched, because a step inside the reset leaves up to
+# 0.9 mV on the output at ss_cold, and the inputs 50 ns into the reset, where
+# the pins allow.
 proc cycle {count threshold} {
     global spice cycle period supply last_cycle
     if {$cycle >= $last_cycle} {
@@ -83,6 +94,7 @@ proc cycle {count threshold} {
         run_until [expr {$cycle * $period + 50e-9}]
     }
     ngspice::send $spice "alter vin dc = [expr {$count > 0 ? $supply : 0}]"
+    set reset_end [expr {$cycle * $period + 145e-9}]
     set decided [expr {$cycle * $period + 488e-9}]
     set sampled [expr {$cycle * $period + 418e-9}]
     incr cycle
@@ -91,7 +103,10 @@ proc cycle {count threshold} {
     set text [ngspice::send $spice "meas tran act_sample find v(act) at=$decided"]
     append text \n [ngspice::send $spice "meas tran valid_sample find v(act_valid) at=$decided"]
     append text \n [ngspice::send $spice "meas tran out_sample find v(xcol.out) at=$sampled"]
+    append text \n [ngspice::send $spice "meas tran reset_sample find v(xcol.out) at=$reset_end"]
     set ::out [ngspice::value $text out_sample]
+    set ::reset [ngspice::value $text reset_sample]
+    set ::seen [seen $::out $::reset]
     list [level $text act_sample] [level $text valid_sample]
 }
 
@@ -113,25 +128,44 @@ proc strobed {range decision} {
 proc decide_fine {thresholds} {
     lassign $thresholds full zero
     set decisions [list [strobed fine [cycle 8 $full]]]
+    set ::fine_seen [list $::seen]
     set ::fine_out [list $::out]
+    set ::fine_reset [list $::reset]
     lappend decisions [strobed fine [cycle 0 $zero]]
+    lappend ::fine_seen $::seen
     lappend ::fine_out $::out
+    lappend ::fine_reset $::reset
     return $decisions
 }
 
-# wide: four vectors of 8 counts, then four of none, act_valid on each fourth
+# One wide group of four vectors. The first three run at the given threshold,
+# and the fourth, which is decided, at offset above the level extrapolated
+# from the first three. Returns the decision and the offset at which it was
+# taken, against the level the comparator saw.
+proc wide_group {count threshold offset} {
+    set levels {}
+    foreach vector {0 1 2} {
+        if {[lindex [cycle $count $threshold] 1]} {
+            error "wide: act_valid high at vector $vector of cycle [expr {$::cycle - 1}]"
+        }
+        lappend levels $::seen
+    }
+    set tried [expr {[bisect::extrapolate {*}$levels] + $offset}]
+    set decision [strobed wide [cycle $count $tried]]
+    list $decision [expr {$tried - $::seen}]
+}
+
+# wide, as the old search: four vectors of 8 counts, then four of none
 proc decide_wide {thresholds} {
     lassign $thresholds full zero
     foreach vector {1 2 3} {
         cycle 8 $full
     }
     set decisions [list [strobed wide [cycle 8 $full]]]
-    set ::wide_out [list $::out]
     foreach vector {1 2 3} {
         cycle 0 $zero
     }
     lappend decisions [strobed wide [cycle 0 $zero]]
-    lappend ::wide_out $::out
     return $decisions
 }
 
@@ -146,29 +180,62 @@ if {[catch {
     # the boost loops
     cycle 0 $ideal_zero
 
-    # fine trips lay 4 mV below to 7 mV above their ideal levels over the 80
-    # samples of the four corners in CI at commit 3e5e829, so the bracket
-    # leans upward; a trip beyond it moves the bracket
-    set fine [bisect::trips_near decide_fine \
-        [list [expr {$ideal_full - 0.006}] [expr {$ideal_zero - 0.006}]] \
-        [list [expr {$ideal_full + 0.010}] [expr {$ideal_zero + 0.010}]] $resolution high 3]
+    # The first fine pair, at the ideal levels, gives the levels the comparator
+    # sees, and each trip is searched within the margin of its level. A first
+    # decision inside that bracket narrows it.
+    set ideals [list $ideal_full $ideal_zero]
+    set first [decide_fine $ideals]
+    set lows {}
+    set highs {}
+    foreach level $::fine_seen ideal $ideals decision $first {
+        set low [expr {$level - $margin}]
+        set high [expr {$level + $margin}]
+        if {$ideal > $low && $ideal < $high} {
+            if {$decision} {
+                set high $ideal
+            } else {
+                set low $ideal
+            }
+        }
+        lappend lows $low
+        lappend highs $high
+    }
+    set fine [bisect::trips_near decide_fine $lows $highs $resolution high 3]
     lassign $fine fine_full fine_zero
 
-    # the first wide cycle is vector 0, with Cf cleared by the fine range
-    select_range 1
-
-    # The comparator sees the same levels in both ranges, so its offset, the
-    # fine trip less the fine output, predicts each wide trip from the wide
-    # output. One pass reads the wide outputs, and the trips are then searched
-    # within 0.75 mV of their predictions, in a bracket that moves outward if
-    # a trip lies beyond it.
-    decide_wide [list $fine_full $fine_zero]
-    set predictions [lmap trip [list $fine_full $fine_zero] fine_out $::fine_out wide_out $::wide_out {
-        expr {$trip - $fine_out + $wide_out}
+    # The comparator's offset at each level, the fine trip less the level it
+    # saw, holds in the wide range, whose levels lie within a few millivolts.
+    # One wide pass decides each group's last vector just off its predicted
+    # trip and confirms it, or narrows it where the decision falls inside the
+    # fine bracket.
+    set offsets [lmap trip $fine level $::fine_seen {expr {$trip - $level}}]
+    set brackets [lmap offset $offsets {
+        list [expr {$offset - $resolution / 2.0}] [expr {$offset + $resolution / 2.0}]
     }]
-    set lows [lmap predicted $predictions {expr {$predicted - 0.00075}}]
-    set highs [lmap predicted $predictions {expr {$predicted + 0.00075}}]
-    set wide [bisect::trips_near decide_wide $lows $highs $resolution high 3]
+    select_range 1
+    set wide {}
+    set wide_seen {}
+    set fallback 0
+    foreach count {8 0} trip $fine offset $offsets bracket $brackets {
+        lassign [wide_group $count $trip $offset] decision tried
+        lappend wide_seen $::seen
+        if {[catch {bisect::confirm {*}$bracket $tried $decision high} narrowed]} {
+            set fallback 1
+            lappend wide {}
+            continue
+        }
+        lassign $narrowed low high
+        lappend wide [expr {$::seen + ($low + $high) / 2.0}]
+    }
+
+    # a wide trip that contradicts its prediction is searched as before,
+    # within 0.75 mV of the prediction in a bracket that moves if it must
+    if {$fallback} {
+        set predictions [lmap level $wide_seen offset $offsets {expr {$level + $offset}}]
+        set lows [lmap predicted $predictions {expr {$predicted - 0.00075}}]
+        set highs [lmap predicted $predictions {expr {$predicted + 0.00075}}]
+        set wide [bisect::trips_near decide_wide $lows $highs $resolution high 3]
+    }
 } message]} {
     ngspice::stop $spice
     puts stderr $message
@@ -178,8 +245,14 @@ ngspice::stop $spice
 
 lassign $wide wide_full wide_zero
 puts "cycles = $cycle"
-foreach name {wide_full wide_zero} trip $wide predicted $predictions {
-    puts [format "%s_prediction_mv = %.4f" $name [expr {1000 * ($trip - $predicted)}]]
+puts "wide_fallback = $fallback"
+foreach name {full zero} ideal $ideals out $::fine_out reset $::fine_reset offset $offsets {
+    puts [format "fine_%s_out_mv = %.4f" $name [expr {1000 * ($out - $ideal)}]]
+    puts [format "fine_%s_reset_mv = %.4f" $name [expr {1000 * ($reset - $reference)}]]
+    puts [format "comparator_%s_mv = %.4f" $name [expr {1000 * $offset}]]
+}
+foreach name {full zero} ideal $ideals level $wide_seen {
+    puts [format "wide_%s_seen_mv = %.4f" $name [expr {1000 * ($level - $ideal)}]]
 }
 puts [format "fine_error_mv = %.4f" [expr {1000 * ($fine_full - $ideal_full)}]]
 puts [format "wide_error_mv = %.4f" [expr {1000 * ($wide_full - $ideal_full)}]]

@@ -196,3 +196,50 @@ proc bisect::decide {command thresholds count} {
     }
     return $decisions
 }
+
+# A decision taken at a threshold "offset" above a known level, checked against
+# a bracket low to high of that offset from earlier decisions. Returns the
+# bracket, narrowed where the offset lies inside it, or fails where the
+# decision contradicts it.
+proc bisect::confirm {low high offset decision sense} {
+    foreach value [list $low $high $offset] {
+        if {![string is double -strict $value]} {
+            error "not a number: $value"
+        }
+    }
+    if {$low >= $high} {
+        error "empty bracket $low to $high"
+    }
+    if {$decision ni {0 1}} {
+        error "decision is not 0 or 1: $decision"
+    }
+    if {$sense ni {high low}} {
+        error "sense must be high or low, got $sense"
+    }
+    set fired_high [expr {$sense eq "high" ? 1 : 0}]
+    set above [expr {$decision == $fired_high}]
+    if {$offset >= $high && !$above} {
+        error "decision at $offset contradicts the bracket $low to $high: trip above it"
+    }
+    if {$offset <= $low && $above} {
+        error "decision at $offset contradicts the bracket $low to $high: trip below it"
+    }
+    if {$offset > $low && $offset < $high} {
+        if {$above} {
+            set high $offset
+        } else {
+            set low $offset
+        }
+    }
+    list $low $high
+}
+
+# the next of a sequence of levels from its last three, by a parabola
+proc bisect::extrapolate {first second third} {
+    foreach value [list $first $second $third] {
+        if {![string is double -strict $value]} {
+            error "not a number: $value"
+        }
+    }
+    expr {$first - 3.0 * $second + 3.0 * $third}
+}

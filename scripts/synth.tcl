@@ -14,6 +14,7 @@ synth -top column_control -flatten
 
 dfflibmap -liberty $liberty {*}$avoid
 abc -liberty $liberty {*}$avoid
+opt_merge -share_all
 opt_clean -purge
 
 # constants and feedthroughs become kit cells

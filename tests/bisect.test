@@ -158,4 +158,45 @@ test bisect-narrow-inside {trip inside a bracket narrower than the resolution} -
     list [near [lindex $found 0] 0.6481 0.00025] [llength $::asked]
 } -result {1 2}
 
+test bisect-confirm-above {decision above the bracket that fires confirms it} -body {
+    bisect::confirm -0.0012 -0.0007 0.0004 1 high
+} -result {-0.0012 -0.0007}
+
+test bisect-confirm-below {decision below the bracket that stays low confirms it} -body {
+    bisect::confirm -0.0012 -0.0007 -0.0030 0 high
+} -result {-0.0012 -0.0007}
+
+test bisect-confirm-contradicts-above {fires below the bracket} -body {
+    bisect::confirm -0.0012 -0.0007 -0.0030 1 high
+} -returnCodes error -match glob -result {*contradicts*trip below it*}
+
+test bisect-confirm-contradicts-below {stays low above the bracket} -body {
+    bisect::confirm -0.0012 -0.0007 0.0004 0 high
+} -returnCodes error -match glob -result {*contradicts*trip above it*}
+
+test bisect-confirm-narrows {a decision inside the bracket halves it on the right side} -body {
+    list [bisect::confirm 0.001 0.002 0.0013 1 high] [bisect::confirm 0.001 0.002 0.0013 0 high]
+} -result {{0.001 0.0013} {0.0013 0.002}}
+
+test bisect-confirm-inverted {sense low swaps the meaning of a decision} -body {
+    list [bisect::confirm 0.001 0.002 0.0013 0 low] [catch {bisect::confirm 0.001 0.002 0.003 1 low}]
+} -result {{0.001 0.0013} 1}
+
+test bisect-confirm-garbled {garbled inputs fail} -body {
+    list [catch {bisect::confirm 0.002 0.001 0.0013 1 high}] [catch {bisect::confirm 0.001 0.002 x 1 high}] \
+        [catch {bisect::confirm 0.001 0.002 0.0013 2 high}] [catch {bisect::confirm 0.001 0.002 0.0013 1 up}]
+} -result {1 1 1 1}
+
+test bisect-extrapolate-line {a straight staircase continues, rising or falling} -body {
+    list [near [bisect::extrapolate 1.025 0.900 0.775] 0.650 1e-12] [near [bisect::extrapolate 0.775 0.900 1.025] 1.150 1e-12]
+} -result {1 1}
+
+test bisect-extrapolate-parabola {a bent staircase follows its curvature} -body {
+    near [bisect::extrapolate 1.0 0.9 0.79] 0.67 1e-12
+} -result 1
+
+test bisect-extrapolate-garbled {a missing level fails} -body {
+    bisect::extrapolate 1.0 {} 0.79
+} -returnCodes error -match glob -result {*not a number*}
+
 cleanupTests
