@@ -8,7 +8,7 @@ netlists := $(cells:%=build/xschem/%.spice)
 drawn := csa comparator
 layouts := $(drawn:%=build/gds/%.gds)
 
-.PHONY: all netlists layouts pictures plots logic flow demo check test signoff crossings mismatch model-records clean
+.PHONY: all netlists layouts pictures plots logic flow demo check test signoff crossings mismatch split model-records clean
 
 configs := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -80,9 +80,16 @@ crossings: all
 mismatch: all
 	signoff sim signoff/assaycolumn.toml threshold --corner ff_hot_lowvdd --samples 200 --out build/signoff/mismatch
 
+# outside CI: the threshold error split by source, from the threshold search's own
+# figures with 8 seeds and the csa's offset in reset with 20 seeds, at ff_hot
+split: all
+	signoff sim signoff/assaycolumn.toml threshold --corner ff_hot --samples 8 --out build/signoff/split_threshold
+	signoff sim studies/split.toml csa_offset --corner ff_hot --samples 20 --schematic --out build/signoff/split_csa
+
 # outside CI: the datasheet's curves, from the fine, wide, stability and noise
 # benches at the four corners and the record of make mismatch
 plots: all
+	@command -v gnuplot >/dev/null || { echo "make plots needs gnuplot, which CI does not install (apt-get install gnuplot)" >&2; exit 1; }
 	for bench in fine wide stability noise; do signoff sim signoff/assaycolumn.toml $$bench || exit 1; done
 	tclsh scripts/plots.tcl
 
