@@ -1,4 +1,4 @@
-comparator preamplifier gain, tail headroom and clocked decisions
+comparator preamplifier gain, tail headroom, inn switch and clocked decisions
 
 .param level_code=65 level={level_code/100}
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -12,32 +12,42 @@ ibc bench vbc 20u
 xbc vbc vbc 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
 cbc vbc 0 2p
 
-* integrator output and threshold
+* summing-node reference
+vref ref_source 0 1.15
+rref ref_source ref 1k
+cref ref 0 10p
+
+* integrator output, at the reference while az is high, and threshold
 vlevel level 0 {level}
-vstep_p step_p level pwl(0 0 50n 0 60n -2m
-+ 550n -2m 560n 2m 1050n 2m 1060n -2m 1550n -2m 1560n 2m
-+ 2050n 2m 2060n 0.498 2550n 0.498 2560n 0.502 3050n 0.502 3060n 0.498 3550n 0.498 3560n 0.502) ac 0.5
+vstep_p step_p level pwl(0 0 1n 0.5 170n 0.5 180n -2m
++ 500n -2m 501n 0.5 670n 0.5 680n 2m 1000n 2m 1001n 0.5 1170n 0.5 1180n -2m
++ 1500n -2m 1501n 0.5 1670n 0.5 1680n 2m 2000n 2m 2001n 0.5 2170n 0.5 2180n 0.498
++ 2500n 0.498 2501n 0.5 2670n 0.5 2680n 0.502 3000n 0.502 3001n 0.5 3170n 0.5 3180n 0.498
++ 3500n 0.498 3501n 0.5 3670n 0.5 3680n 0.502) ac 0.5
 rout step_p inp 3k
 cout inp 0 0.5p
 vstep_n step_n level pwl(0 0 2050n 0 2060n 0.5) ac 0.5 180
-rthresh step_n inn 1k
-cthresh inn 0 1p
+rthresh step_n inn_bus 1k
+cthresh inn_bus 0 1p
+vinn_sense inn_bus inn 0
 
-* clocks through their drivers' resistance
+* az high from 0 to 150 ns like the column's reset, and the clocks, through their drivers' resistance
+vaz az_drive 0 pulse(0 {vdd} 0 1n 1n 149n 500n)
+raz az_drive az 500
 vclk clk_drive 0 pulse(0 {vdd} 419.5n 1n 1n 79n 500n)
 rclk clk_drive clk 500
 vact act_drive 0 pulse(0 {vdd} 479.5n 1n 1n 249n 500n)
 ract act_drive act_clk 500
 
 * comparator and the act flip-flop, clocked at phi_dec falling
-xdut inp inn clk vbc dec vdd 0 comparator
+xdut inp inn ref az clk vbc dec vdd 0 comparator
 xact act_clk dec 0 0 bench bench act sky130_fd_sc_hd__dfxtp_1
 
 * the latch regenerates in well under a nanosecond, and the default reltol lets the
 * integrator step across it and return the wrong sign for inputs of a few millivolts
 .option reltol=1e-4
 
-.save v(vdd) v(xdut.tail) v(xdut.pre_p) v(xdut.pre_n) v(dec) i(vdd)
+.save v(vdd) v(xdut.tail) v(xdut.pre_p) v(xdut.pre_n) v(xdut.gate_n) v(inn) v(dec) i(vdd) i(vinn_sense)
 
 .control
 set gain_min = 1e9
@@ -64,6 +74,28 @@ foreach tag 060 065 118
 end
 echo "gain_min = $gain_min"
 echo "tail_vds_min_mv = $tail_min"
+
+* inn switch, from the current into inn and the drop to gate_n. The part of that current
+* which charges the capacitance on the inn side is in quadrature with v(inn), so only the
+* part in phase with v(inn) is taken.
+set ron_max = 0
+foreach tag 060 065 070 075 080 085 090 095 100 105 110 115 120
+  alterparam level_code = $tag
+  reset
+  ac lin 1 10meg 10meg
+  let drop = v(inn) - v(xdut.gate_n)
+  let current = i(vinn_sense)
+  let drop_in_phase = real(drop) * real(v(inn)) + imag(drop) * imag(v(inn))
+  let current_in_phase = real(current) * real(v(inn)) + imag(current) * imag(v(inn))
+  let ron = drop_in_phase / current_in_phase
+  let volts = $tag / 100
+  echo "inn switch at $&volts V: $&ron ohm"
+  let highest = $ron_max
+  if ron > highest
+    set ron_max = "$&ron"
+  end
+end
+echo "ron_inn_max_ohm = $ron_max"
 
 alterparam level_code = 65
 reset
@@ -94,75 +126,5 @@ end
 echo "decisions_correct = $&correct"
 echo "decisions_total = 8"
 echo "idd_ua = $&supply"
-
-* offset search
-* Each trial is a fresh precharge and one clock edge at 20 ns, with inp - inn held by
-* vstep_p. dec high means inp lies below inn, so the trip is above the trial.
-let supply_level = v(vdd)[0]
-set supply_now = "$&supply_level"
-alter @vclk[pulse] = [ 0 $supply_now 19.5n 1n 1n 79n 500n ]
-alter @vstep_n[pwl] = [ 0 0 1u 0 ]
-set search_ok = 1
-foreach tag 065 115
-  alter vlevel dc = {$tag}e-2
-  set low = -20e-3
-  set high = 20e-3
-  set step = 0
-  while $step < 11
-    if $step = 0
-      set trial = $low
-    else
-      if $step = 1
-        set trial = $high
-      else
-        let middle = ($low + $high) / 2
-        set trial = "$&middle"
-      end
-    end
-    alter @vstep_p[pwl] = [ 0 $trial 1u $trial ]
-    tran 0.2n 60n
-    let final = length(v(dec)) - 1
-    let below = v(dec)[final] gt 0.5 * v(vdd)[0]
-    if $step = 0
-      if below = 0
-        set search_ok = 0
-      end
-    end
-    if $step = 1
-      if below = 1
-        set search_ok = 0
-      end
-    end
-    if $step > 1
-      if below = 1
-        set low = $trial
-      else
-        set high = $trial
-      end
-    end
-    destroy all
-    let step = $step + 1
-    set step = "$&step"
-  end
-  if $search_ok = 1
-    let offset = 500 * ($low + $high)
-    echo "offset_{$tag}_mv = $&offset"
-  else
-    echo "offset search at level code $tag left its +-20 mV bracket"
-    meas tran offset_bracket when v(dec) = 10
-    let offset = offset_bracket
-  end
-end
-
-* preamplifier share of the offset
-alter @vstep_p[pwl] = [ 0 0 1u 0 ]
-alter vlevel dc = 0.65
-op
-let predc = v(xdut.pre_p) - v(xdut.pre_n)
-set pre_dc = "$&predc"
-ac lin 1 1k 1k
-let gain = mag(v(xdut.pre_p) - v(xdut.pre_n))
-let pre_off = -1000 * $pre_dc / gain
-echo "preamp_offset_065_mv = $&pre_off"
 .endc
 .end

@@ -16,11 +16,11 @@ vprobe probe 0 dc 0 ac 0
 xunit probe probe_sense sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
 vunit probe_sense 0 dc 0
 xbias ibias vbn vbp vcn vcp vbc vdd 0 bias
-xcmp out vthresh clk vbc dec vdd 0 comparator
+xcmp out vthresh vsum_ref rst clk vbc dec vdd 0 comparator
 xload dec 0 0 vdd vdd dec_b sky130_fd_sc_hd__inv_1
 
 * a second comparator between quiet levels gives the comparator's own noise
-xquiet quiet_inp vthresh clk vbc quiet_dec vdd 0 comparator
+xquiet quiet_inp vthresh vsum_ref 0 clk vbc quiet_dec vdd 0 comparator
 xquiet_load quiet_dec 0 0 vdd vdd quiet_dec_b sky130_fd_sc_hd__inv_1
 vquiet quiet_source 0 1.15
 rquiet quiet_source quiet_inp 1k noisy=0

@@ -29,7 +29,7 @@ xbitline 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 plate plate_high bl vdd 0 bitline
 * cells, comparator as the load on out with its clock held low
 xbias ibias vbn vbp vcn vcp vbc vdd 0 bias
 xdut bl gate ref out rst hold wide vbn vbp vcn vcp vdd 0 csa
-xcmp out thresh clk vbc dec vdd 0 comparator
+xcmp out thresh ref rst clk vbc dec vdd 0 comparator
 vclk clk_source 0 0
 rclk clk_source clk 500
 

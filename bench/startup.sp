@@ -91,7 +91,7 @@ vsense_cmp vdd vdd_cmp 0
 * cells, the csa held in reset
 xbias ibias vbn vbp vcn vcp vbc vdd_bias 0 bias
 xdut bl bl ref out rst hold wide vbn vbp vcn vcp vdd_csa 0 csa
-xcmp out thresh clk vbc dec vdd_cmp 0 comparator
+xcmp out thresh ref rst clk vbc dec vdd_cmp 0 comparator
 vclk clk_source 0 0
 rclk clk_source clk 500
 rrst vdd rst 500

@@ -6,11 +6,13 @@ S {}
 E {}
 C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=inp}
 C {devices/ipin.sym} -400 100 0 0 {name=p2 lab=inn}
-C {devices/ipin.sym} -400 200 0 0 {name=p3 lab=clk}
-C {devices/ipin.sym} -400 300 0 0 {name=p4 lab=vbc}
-C {devices/opin.sym} -400 400 0 0 {name=p5 lab=dec}
-C {devices/iopin.sym} -400 500 0 0 {name=p6 lab=vdd}
-C {devices/iopin.sym} -400 600 0 0 {name=p7 lab=vss}
+C {devices/ipin.sym} -400 200 0 0 {name=p8 lab=ref}
+C {devices/ipin.sym} -400 300 0 0 {name=p9 lab=az}
+C {devices/ipin.sym} -400 400 0 0 {name=p3 lab=clk}
+C {devices/ipin.sym} -400 500 0 0 {name=p4 lab=vbc}
+C {devices/opin.sym} -400 600 0 0 {name=p5 lab=dec}
+C {devices/iopin.sym} -400 700 0 0 {name=p6 lab=vdd}
+C {devices/iopin.sym} -400 800 0 0 {name=p7 lab=vss}
 T {preamplifier} 0 -380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 100 -200 0 0 {name=R1 W=1.41 L=179 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 100 -230 0 0 {name=l1 sig_type=std_logic lab=vdd}
@@ -30,7 +32,7 @@ T {weak inversion for tail headroom at 0.6 V, 110 um2 sets the offset at an inpu
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 200 0 0 {name=M2 L=0.5 W=220 nf=22 mult=1 ad=31.9 as=34.8 pd=242.2 ps=264.6 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 520 170 0 0 {name=l11 sig_type=std_logic lab=casc_p}
 C {devices/lab_pin.sym} 520 230 0 0 {name=l12 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 480 200 0 0 {name=l13 sig_type=std_logic lab=inn}
+C {devices/lab_pin.sym} 480 200 0 0 {name=l13 sig_type=std_logic lab=gate_n}
 C {devices/lab_pin.sym} 520 200 0 0 {name=l14 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 0 0 0 {name=M27 L=0.35 W=40 nf=4 mult=1 ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 -30 0 0 {name=l15 sig_type=std_logic lab=pre_n}
@@ -59,13 +61,13 @@ T {weak tail lengthens the integrating phase, so the input pair outweighs the la
 C {sky130_fd_pr/nfet_01v8.sym} 1000 400 0 0 {name=M5 L=1 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 370 0 0 {name=l31 sig_type=std_logic lab=int_n}
 C {devices/lab_pin.sym} 1020 430 0 0 {name=l32 sig_type=std_logic lab=sa_tail}
-C {devices/lab_pin.sym} 980 400 0 0 {name=l33 sig_type=std_logic lab=pre_n}
+C {devices/lab_pin.sym} 980 400 0 0 {name=l33 sig_type=std_logic lab=latch_in_n}
 C {devices/lab_pin.sym} 1020 400 0 0 {name=l34 sig_type=std_logic lab=vss}
 T {L = 1 for matching, 8 um2 against the latch share of the offset} 1070 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 400 0 0 {name=M6 L=1 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 370 0 0 {name=l35 sig_type=std_logic lab=int_p}
 C {devices/lab_pin.sym} 1420 430 0 0 {name=l36 sig_type=std_logic lab=sa_tail}
-C {devices/lab_pin.sym} 1380 400 0 0 {name=l37 sig_type=std_logic lab=pre_p}
+C {devices/lab_pin.sym} 1380 400 0 0 {name=l37 sig_type=std_logic lab=latch_in_p}
 C {devices/lab_pin.sym} 1420 400 0 0 {name=l38 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=M7 L=1 W=16 nf=4 mult=1 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 170 0 0 {name=l39 sig_type=std_logic lab=sa_n}
@@ -172,3 +174,102 @@ C {devices/lab_pin.sym} 4120 370 0 0 {name=l115 sig_type=std_logic lab=dec_b}
 C {devices/lab_pin.sym} 4120 430 0 0 {name=l116 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 4080 400 0 0 {name=l117 sig_type=std_logic lab=dec}
 C {devices/lab_pin.sym} 4120 400 0 0 {name=l118 sig_type=std_logic lab=vss}
+T {offset storage} 0 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 1000 0 0 {name=M29 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 120 970 0 0 {name=l120 sig_type=std_logic lab=inn}
+C {devices/lab_pin.sym} 120 1030 0 0 {name=l121 sig_type=std_logic lab=gate_n}
+C {devices/lab_pin.sym} 80 1000 0 0 {name=l122 sig_type=std_logic lab=pass}
+C {devices/lab_pin.sym} 120 1000 0 0 {name=l123 sig_type=std_logic lab=vss}
+T {inn switch, 0.60 to 1.20 V; lvt on both sides, so that one of them conducts through the mid-range window where a standard pair is off, 11 kOhm worst at ss_cold} 170 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 1200 0 0 {name=M30 L=0.35 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 120 1230 0 0 {name=l124 sig_type=std_logic lab=inn}
+C {devices/lab_pin.sym} 120 1170 0 0 {name=l125 sig_type=std_logic lab=gate_n}
+C {devices/lab_pin.sym} 80 1200 0 0 {name=l126 sig_type=std_logic lab=pass_b}
+C {devices/lab_pin.sym} 120 1200 0 0 {name=l127 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 100 1400 0 0 {name=M31 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 120 1430 0 0 {name=l128 sig_type=std_logic lab=gate_n}
+C {devices/lab_pin.sym} 120 1370 0 0 {name=l129 sig_type=std_logic lab=ref}
+C {devices/lab_pin.sym} 80 1400 0 0 {name=l130 sig_type=std_logic lab=pass}
+C {devices/lab_pin.sym} 120 1400 0 0 {name=l131 sig_type=std_logic lab=vdd}
+T {ref switch at 1.15 V, a pmos alone} 170 1380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1000 0 0 {name=M32 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 1030 0 0 {name=l132 sig_type=std_logic lab=latch_in_n}
+C {devices/lab_pin.sym} 1020 970 0 0 {name=l133 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 980 1000 0 0 {name=l134 sig_type=std_logic lab=az_b}
+C {devices/lab_pin.sym} 1020 1000 0 0 {name=l135 sig_type=std_logic lab=vdd}
+T {latch-input switches at vdd; L 0.5 because an overdriven preamplifier lifts the latch inputs 0.3 V over vdd between az and the decision, and at L 0.15 the switches then leaked 25 mV of the stored level at ff_hot} 1070 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 1000 0 0 {name=M33 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 1030 0 0 {name=l136 sig_type=std_logic lab=latch_in_p}
+C {devices/lab_pin.sym} 1420 970 0 0 {name=l137 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1380 1000 0 0 {name=l138 sig_type=std_logic lab=az_b}
+C {devices/lab_pin.sym} 1420 1000 0 0 {name=l139 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1200 0 0 {name=C1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 1170 0 1 {name=l140 sig_type=std_logic lab=latch_in_n}
+C {devices/lab_pin.sym} 1000 1230 0 1 {name=l141 sig_type=std_logic lab=pre_n}
+T {top plates float on the latch side, bottom plates and their parasitic sit on the driven preamplifier outputs} 1070 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 1200 0 0 {name=C2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1400 1170 0 1 {name=l142 sig_type=std_logic lab=latch_in_p}
+C {devices/lab_pin.sym} 1400 1230 0 1 {name=l143 sig_type=std_logic lab=pre_p}
+T {switch timing} 1800 820 0 0 0.2 0.2 {}
+T {the latch inputs and ref open before inn connects as az falls, and inn opens before ref connects as az rises} 1800 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1000 0 0 {name=M34 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 1030 0 0 {name=l144 sig_type=std_logic lab=az_b}
+C {devices/lab_pin.sym} 1820 970 0 0 {name=l145 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1780 1000 0 0 {name=l146 sig_type=std_logic lab=az}
+C {devices/lab_pin.sym} 1820 1000 0 0 {name=l147 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1200 0 0 {name=M35 L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 1170 0 0 {name=l148 sig_type=std_logic lab=az_b}
+C {devices/lab_pin.sym} 1820 1230 0 0 {name=l149 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1780 1200 0 0 {name=l150 sig_type=std_logic lab=az}
+C {devices/lab_pin.sym} 1820 1200 0 0 {name=l151 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 1000 0 0 {name=M36 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 1030 0 0 {name=l152 sig_type=std_logic lab=az_late}
+C {devices/lab_pin.sym} 2120 970 0 0 {name=l153 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2080 1000 0 0 {name=l154 sig_type=std_logic lab=az_b}
+C {devices/lab_pin.sym} 2120 1000 0 0 {name=l155 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1200 0 0 {name=M37 L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 1170 0 0 {name=l156 sig_type=std_logic lab=az_late}
+C {devices/lab_pin.sym} 2120 1230 0 0 {name=l157 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2080 1200 0 0 {name=l158 sig_type=std_logic lab=az_b}
+C {devices/lab_pin.sym} 2120 1200 0 0 {name=l159 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 1000 0 0 {name=M38 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 1030 0 0 {name=l160 sig_type=std_logic lab=pass}
+C {devices/lab_pin.sym} 2420 970 0 0 {name=l161 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2380 1000 0 0 {name=l162 sig_type=std_logic lab=az_late}
+C {devices/lab_pin.sym} 2420 1000 0 0 {name=l163 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1200 0 0 {name=M39 L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 1170 0 0 {name=l164 sig_type=std_logic lab=pass}
+C {devices/lab_pin.sym} 2420 1230 0 0 {name=l165 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2380 1200 0 0 {name=l166 sig_type=std_logic lab=az_late}
+C {devices/lab_pin.sym} 2420 1200 0 0 {name=l167 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 1000 0 0 {name=M40 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2720 1030 0 0 {name=l168 sig_type=std_logic lab=pass_b}
+C {devices/lab_pin.sym} 2720 970 0 0 {name=l169 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2680 1000 0 0 {name=l170 sig_type=std_logic lab=pass}
+C {devices/lab_pin.sym} 2720 1000 0 0 {name=l171 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 1000 0 0 {name=M41 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3020 1030 0 0 {name=l172 sig_type=std_logic lab=pass_b}
+C {devices/lab_pin.sym} 3020 970 0 0 {name=l173 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2980 1000 0 0 {name=l174 sig_type=std_logic lab=az_b}
+C {devices/lab_pin.sym} 3020 1000 0 0 {name=l175 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 1200 0 0 {name=M42 L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2720 1170 0 0 {name=l176 sig_type=std_logic lab=pass_b}
+C {devices/lab_pin.sym} 2720 1230 0 0 {name=l177 sig_type=std_logic lab=pass_series}
+C {devices/lab_pin.sym} 2680 1200 0 0 {name=l178 sig_type=std_logic lab=pass}
+C {devices/lab_pin.sym} 2720 1200 0 0 {name=l179 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 1400 0 0 {name=M43 L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2720 1370 0 0 {name=l180 sig_type=std_logic lab=pass_series}
+C {devices/lab_pin.sym} 2720 1430 0 0 {name=l181 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2680 1400 0 0 {name=l182 sig_type=std_logic lab=az_b}
+C {devices/lab_pin.sym} 2720 1400 0 0 {name=l183 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1500 0 0 {name=M44 L=5 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 1470 0 0 {name=l201 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1020 1530 0 0 {name=l202 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 980 1500 0 0 {name=l203 sig_type=std_logic lab=pre_n}
+C {devices/lab_pin.sym} 1020 1500 0 0 {name=l204 sig_type=std_logic lab=vss}
+T {gate capacitors keep the preamplifier outputs inside the cascode headroom while the latch kicks its inputs 0.3 V down through the storage capacitors; without them the preamplifier gain halves during the decision and the stored offset comes back} 1070 1480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1500 0 0 {name=M45 L=5 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 1470 0 0 {name=l205 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1420 1530 0 0 {name=l206 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1380 1500 0 0 {name=l207 sig_type=std_logic lab=pre_p}
+C {devices/lab_pin.sym} 1420 1500 0 0 {name=l208 sig_type=std_logic lab=vss}

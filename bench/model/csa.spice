@@ -25,7 +25,7 @@ cth vthresh 0 2p
 xbitline 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 plate_lo plate_hi bl vdd 0 bitline
 xbias ibias vbn vbp vcn vcp vbc vdd 0 bias
 xcsa bl bl vsum_ref out rst hold wide vbn vbp vcn vcp vdd 0 csa
-xcmp out vthresh clk vbc dec vdd 0 comparator
+xcmp out vthresh vsum_ref rst clk vbc dec vdd 0 comparator
 xload dec 0 0 vdd vdd dec_b sky130_fd_sc_hd__inv_1
 
 * Switch controls follow the control's signal table from kit buffers. Cycle 0

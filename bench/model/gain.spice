@@ -31,7 +31,7 @@ rclk clk_source clk 500
 xbitline 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 plate_lo plate_hi bl vdd 0 bitline
 xbias ibias vbn vbp vcn vcp vbc vdd 0 bias
 xcsa bl gate vsum_ref out rst hold wide vbn vbp vcn vcp vdd 0 csa
-xcmp out vthresh clk vbc dec vdd 0 comparator
+xcmp out vthresh vsum_ref rst clk vbc dec vdd 0 comparator
 rbl bl vsum_ref 1g
 
 * slow servo from out to the gate sets out to 0.9 V and opens the loop at 0.1 Hz
