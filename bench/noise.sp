@@ -15,6 +15,14 @@ ibl 0 bl dc 0 ac 0
 vprobe probe 0 dc 0 ac 0
 xunit probe probe_sense sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
 vunit probe_sense 0 dc 0
+
+* one storage capacitor of the comparator on its own, for its kT/C
+vstore store 0 dc 0 ac 0
+xstore store store_sense sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
+vstore_sense store_sense 0 dc 0
+
+* circuit temperature for kT
+btemp temp_c 0 v=temper
 xbias ibias vbn vbp vcn vcp vbc vdd 0 bias
 xcmp out vthresh vsum_ref rst clk vbc dec vdd 0 comparator
 xload dec 0 0 vdd vdd dec_b sky130_fd_sc_hd__inv_1
@@ -59,21 +67,26 @@ rdc out bl 1e9 noisy=0
 .control
 set sqrnoise = 0
 
-* Charge gain of a bitline voltage frozen by reset: (cdet + cgate) / cf, with cf the
-* 8 fine units. cdet and cgate are taken in the circuit from a current fed into bl at
+* Gain of a bitline voltage frozen by reset: (cdet + cgate) / cf at out, with cf the
+* 8 fine units, and 1 more because the comparator stored the same voltage at out
+* while the reset was still closed. cdet and cgate are taken in the circuit from a current fed into bl at
 * 1 MHz, so they follow the corner's capacitors and hold the wiring of a drawn csa. The
 * input pair's common source follows bl by about half, so cgate is near cgs / 2 + cgd,
 * the share that the frozen sample moves when the loop pulls bl back after reset.
 
 * bitline capacitances and noise in reset
 op
+let temperature_k = v(temp_c) + 273.15
+set temperature_now = "$&temperature_k"
 alter ibl acmag = 1
 alter vprobe acmag = 1
+alter vstore acmag = 1
 ac lin 1 1meg 1meg
 let cdet = imag(i(vline) / v(bl)) / (2 * pi * 1e6)
 let cgate = imag(i(vgate) / v(bl)) / (2 * pi * 1e6)
 let cf = 8 * imag(i(vunit) / v(probe)) / (2 * pi * 1e6)
-let reset_gain = (cdet + cgate) / cf
+let storage = imag(i(vstore_sense) / v(store)) / (2 * pi * 1e6)
+let reset_gain = (cdet + cgate + cf) / cf
 let cdet_ff = 1e15 * cdet
 let cgate_ff = 1e15 * cgate
 let cf_ff = 1e15 * cf
@@ -81,8 +94,12 @@ echo "cdet_ff = $&cdet_ff"
 echo "cf_ff = $&cf_ff"
 echo "cgate_ff = $&cgate_ff"
 echo "reset_gain = $&reset_gain"
+let storage_ff = 1e15 * storage
+echo "storage_ff = $&storage_ff"
+echo "temperature_k = $temperature_now"
 alter ibl acmag = 0
 alter vprobe acmag = 0
+alter vstore acmag = 0
 noise v(bl) vth dec 20 10k 10g
 setplot noise1
 wrdata reset_bl.txt onoise_spectrum

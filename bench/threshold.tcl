@@ -72,9 +72,10 @@ proc run_until {time} {
     }
 }
 
-# the level that the comparator holds against vthresh
+# The comparator stores out at the end of the reset against vsum_ref, so it
+# holds vthresh against the change of out since then.
 proc seen {out reset} {
-    return $out
+    expr {$::reference + $out - $reset}
 }
 
 # Runs the next cycle with count 0 or 8 and the given threshold, and returns

@@ -39,21 +39,31 @@ proc noise_figures::logged {text name} {
     return $found
 }
 
-# rms contributions at the decision, in mV
+# rms contributions at the decision, in mV. The comparator samples its own
+# noise with the reset level and again at the decision, so it counts twice in
+# power, and each storage capacitor adds its kT/C, divided by the
+# preamplifier's gain.
 proc noise_figures::figures {folder log_text} {
     set reset_gain [logged $log_text reset_gain]
     set preamp_gain [logged $log_text preamp_gain]
+    set storage_ff [logged $log_text storage_ff]
+    set temperature [logged $log_text temperature_k]
     if {$preamp_gain <= 0} {
         error "preamplifier gain must be positive, got $preamp_gain"
     }
+    if {$storage_ff <= 0 || $temperature <= 0} {
+        error "storage capacitance and temperature must be positive, got $storage_ff fF and $temperature K"
+    }
     set reset [noise::scale [noise::rms [read_spectrum [file join $folder reset_bl.txt]]] $reset_gain]
     set integrate [noise::rms [read_spectrum [file join $folder integrate_out.txt]]]
-    set comparator [noise::scale [noise::rms [read_spectrum [file join $folder comparator_out.txt]]] [expr {1.0 / $preamp_gain}]]
+    set comparator [noise::scale [noise::rms [read_spectrum [file join $folder comparator_out.txt]]] [expr {sqrt(2.0) / $preamp_gain}]]
+    set storage [expr {sqrt(2.0 * 1.380649e-23 * $temperature / ($storage_ff * 1e-15)) / $preamp_gain}]
     dict create \
         reset_mv [expr {1000 * $reset}] \
         integrate_mv [expr {1000 * $integrate}] \
         comparator_mv [expr {1000 * $comparator}] \
-        total_mv [expr {1000 * [noise::sum $reset $integrate $comparator]}]
+        storage_mv [expr {1000 * $storage}] \
+        total_mv [expr {1000 * [noise::sum $reset $integrate $comparator $storage]}]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
