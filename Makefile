@@ -90,8 +90,8 @@ plots: all
 # bits against the ideal line, with the model's nominal parameters
 model-records:
 	@mkdir -p build/model
-	iverilog -g2012 -o build/model/records.vvp bench/model/records.sv model/column_model.sv rtl/column_control.sv
-	vvp -n build/model/records.vvp | tee build/model/records.log
+	tclsh bench/model_records.tcl > build/model/records.log
+	@cat build/model/records.log
 
 clean:
 	rm -rf build

@@ -29,21 +29,8 @@ set designs [dict create \
 
 # bench, its sources, its figure and the count that shows it ran
 set benches {
-    column {tests/logic/column_bench.sv model/column_model.sv} failures decisions
+    column {tests/logic/column_bench.sv model/modelled_column.sv model/column_model.sv} failures decisions
     reset {tests/logic/reset_bench.sv} unknown_outputs samples
-}
-
-proc simulate {name sources} {
-    global work
-    set image [file join $work $name.vvp]
-    set log [file join $work $name.log]
-    if {[catch {exec iverilog -g2012 -o $image {*}$sources >& $log} message]} {
-        error "$name does not compile: $message\n[exec tail -n 20 $log]"
-    }
-    if {[catch {exec vvp -n $image 2>@1} output]} {
-        error "$name stopped: $output"
-    }
-    return $output
 }
 
 set totals [dict create failures 0 unknown_outputs 0]
@@ -51,7 +38,7 @@ if {[catch {
     dict for {design design_sources} $designs {
         foreach {bench bench_sources figure_name run_count} $benches {
             set sources [concat [lmap path $bench_sources {file join $root $path}] $design_sources]
-            set output [simulate ${bench}_$design $sources]
+            set output [icarus::simulate $work ${bench}_$design $sources]
             set count [icarus::count $output $run_count]
             set value [icarus::count $output $figure_name]
             if {$count == 0} {

@@ -66,37 +66,18 @@ proc figures {text names} {
     return $found
 }
 
-# the model in Icarus, with the control's RTL, for the column deck's sequence
-proc run_model {parameters} {
-    global root work
-    set options {}
-    dict for {name value} $parameters {
-        lappend options -P model_sequence.$name=[format %.9g $value]
-    }
-    set image [file join $work model.vvp]
-    set log [file join $work icarus.log]
-    set sources [lmap path {bench/model/sequence.sv model/column_model.sv rtl/column_control.sv} {
-        file join $root $path
-    }]
-    if {[catch {exec iverilog -g2012 -o $image {*}$options {*}$sources >& $log}]} {
-        error "the model does not compile: [read_text $log]"
-    }
-    if {[catch {exec vvp -n $image 2>@1} output]} {
-        error "the model stopped: $output"
-    }
-    return $output
-}
-
 if {[catch {
     set synapse [figures [simulate synapse "model: synapse charge a count"] {plate_low plate_high charge_before charge_after}]
     set bitline [figures [simulate bitline "model: bitline capacitance"] bitline_cap_ff]
     set gain [figures [simulate gain "model: csa open-loop gain and input capacitance"] {gain_db input_cap_ff}]
     set csa [figures [simulate csa "model: csa with ideal charge injection" ".param charge=${injected_fc}f"] \
-        {out_1 out_2 out_3 out_4 out_5 out_6 out_7}]
+        {out_1 out_2 out_3 out_4 out_5 out_6 out_7 reset_1 reset_2 reset_3 reset_4 reset_5 reset_6 reset_7}]
     set parameters [model::parameters $synapse $bitline $gain $csa $injected_fc]
 
-    set modelled [model::records [run_model $parameters]]
-    set simulated [model::column_records [simulate column "model: column for the model's sequence"]]
+    set cycles [model::cycles $model::sequence]
+    set modelled [model::records [model::run $root $work $cycles $parameters]]
+    set column [simulate column "model: column for the model's sequence" [model::column_deck $cycles]]
+    set simulated [model::column_records $column [model::totals $cycles]]
     set agreement [model::agreement $modelled $simulated]
 } message]} {
     puts stderr $message
@@ -107,9 +88,12 @@ dict for {name value} $parameters {
     puts [format "%s = %.6g" $name $value]
 }
 foreach modelled $modelled simulated $simulated {
-    lassign $modelled range total model_out
-    puts [format "range %d, %2d counts: model %.5f V, column %.5f V" $range $total $model_out [lindex $simulated 2]]
+    lassign $modelled range total model_out model_level
+    lassign $simulated - - column_out column_level
+    puts [format "range %d, %2d counts: model %.5f V from %.5f V, column %.5f V from %.5f V" \
+        $range $total $model_out $model_level $column_out $column_level]
 }
 puts [format "max_error_mv = %.4f" [dict get $agreement max_error_mv]]
+puts [format "max_step_error_mv = %.4f" [dict get $agreement max_step_error_mv]]
 puts "worst_count = [dict get $agreement worst_count]"
 puts "worst_range = [dict get $agreement worst_range]"

@@ -8,15 +8,19 @@ module column_model #(
     // Cgs of the input pair
     parameter real input_cap_ff      = 450.0,
     parameter real gain_db           = 80.0,
-    // The pedestals after a reset that clears Cf, in the fine and the wide
-    // range, default to the injection share of the mean budget, the held
-    // step and the previous cycle to the zero they are designed for.
+    // out less the reference while rst is high, the csa's own offset
+    parameter real reset_level_mv    = 0.0,
+    // Steps of out as reset opens, after a reset that clears Cf in the fine
+    // and the wide range and after a held one. The pedestals default to the
+    // injection share of the mean budget, the held step and the previous
+    // cycle to the zero they are designed for.
     parameter real reset_pedestal_mv = 1.2,
     parameter real wide_pedestal_mv  = reset_pedestal_mv,
     parameter real held_step_mv      = 0.0,
     // output shift after a full-scale cycle, scaled by the swing of the last one
     parameter real previous_cycle_mv = 0.0,
-    // referred to the comparator input
+    // comparator offset left after the reset level is stored, referred to
+    // its input
     parameter real offset_mv         = 0.0,
     parameter real reference_v       = 1.15
 ) (
@@ -36,6 +40,7 @@ module column_model #(
     localparam real count_charge_fc = unit_cap_ff * plate_step_v;
     localparam real full_scale_v    = synapses * count_charge_fc / cf_fine_ff;
     localparam real open_loop_gain  = 10.0 ** (gain_db / 20.0);
+    localparam real reset_v         = reference_v + 1e-3 * reset_level_mv;
 
     // voltage across each group of feedback units, summing-node side high
     real fine_v     = 0.0;
@@ -48,7 +53,7 @@ module column_model #(
     logic held         = 1'b0;
     logic joined       = 1'b0;
 
-    initial out = reference_v;
+    initial out = reset_v;
 
     // step of the closed loop, gain error 1/(A0 beta)
     function automatic real closed_loop_step(input real charge_fc, input real cf_ff);
@@ -70,9 +75,9 @@ module column_model #(
     // and would share it with the fine units if they joined a held Cf.
     task automatic settle;
         if (rst)
-            out = reference_v;
+            out = reset_v;
         else if (!hold)
-            out = reference_v - fine_v;
+            out = reset_v - fine_v;
         if (!wide)
             wide_v = -out;
     endtask
@@ -134,8 +139,15 @@ module column_model #(
         settle();
     end
 
-    // comparator; the latch holds dec through the precharge
+    // comparator's stored level, frozen as rst falls
+    real stored_v = reset_v;
+
+    always @(rst or out)
+        if (rst)
+            stored_v = out;
+
+    // decision; the latch holds dec through the precharge
     always @(posedge clk)
-        dec <= out + 1e-3 * offset_mv < vthresh;
+        dec <= out - stored_v + 1e-3 * offset_mv < vthresh - reference_v;
 
 endmodule

@@ -22,3 +22,19 @@ proc icarus::count {text name} {
     }
     return [scan $value %d]
 }
+
+# a bench compiled in work and run, with what it printed
+proc icarus::simulate {work name sources {plusargs {}}} {
+    set image [file join $work $name.vvp]
+    set log [file join $work $name.log]
+    if {[catch {exec iverilog -g2012 -o $image {*}$sources >& $log}]} {
+        set channel [open $log]
+        set lines [split [string trim [read $channel]] \n]
+        close $channel
+        error "$name does not compile:\n[join [lrange $lines end-19 end] \n]"
+    }
+    if {[catch {exec vvp -n $image {*}$plusargs 2>@1} output]} {
+        error "$name stopped: $output"
+    }
+    return $output
+}

@@ -44,4 +44,40 @@ test icarus-count-empty {no output at all} -body {
     icarus::count "" unknown_outputs
 } -returnCodes error -match glob -result {*no unknown_outputs*}
 
+set work [makeDirectory icarus_work]
+
+proc write_source {name text} {
+    global work
+    set path [file join $work $name.sv]
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+    return $path
+}
+
+test icarus-simulate {a bench that prints its plusarg} -body {
+    set path [write_source printer {module printer;
+    int count;
+    initial begin
+        if (!$value$plusargs("count=%d", count))
+            count = -1;
+        $display("count = %0d", 2 * count);
+    end
+endmodule}]
+    icarus::count [icarus::simulate $work printer [list $path] +count=21] count
+} -result 42
+
+test icarus-simulate-compile {a source that does not compile} -body {
+    icarus::simulate $work broken [list [write_source broken "module broken;\n    initial x = ;\nendmodule"]]
+} -returnCodes error -match glob -result {broken does not compile:*broken.sv*}
+
+test icarus-simulate-fatal {a bench that stops itself} -body {
+    icarus::simulate $work stopped [list [write_source stopped "module stopped;\n    initial \$fatal(1, \"no input\");\nendmodule"]]
+} -returnCodes error -match glob -result {stopped stopped:*no input*}
+
+test icarus-simulate-missing {a source that is not there} -body {
+    icarus::simulate $work missing [list [file join $work missing.sv]]
+} -returnCodes error -match glob -result {missing does not compile:*}
+
+removeDirectory icarus_work
 cleanupTests

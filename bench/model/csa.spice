@@ -57,4 +57,11 @@ meas tran out_4 find v(out) at=2418n
 meas tran out_5 find v(out) at=2918n
 meas tran out_6 find v(out) at=3418n
 meas tran out_7 find v(out) at=3918n
+meas tran reset_1 find v(out) at=645n
+meas tran reset_2 find v(out) at=1145n
+meas tran reset_3 find v(out) at=1645n
+meas tran reset_4 find v(out) at=2145n
+meas tran reset_5 find v(out) at=2645n
+meas tran reset_6 find v(out) at=3145n
+meas tran reset_7 find v(out) at=3645n
 .endc

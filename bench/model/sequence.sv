@@ -1,84 +1,82 @@
 `timescale 1ns / 1ps
 
-module model_sequence #(
-    parameter real unit_cap_ff       = 20.0,
-    parameter real plate_step_v      = 0.5,
-    parameter real cf_fine_ff        = 160.0,
-    parameter real cf_wide_ff        = 640.0,
-    parameter real bitline_cap_ff    = 1330.0,
-    parameter real input_cap_ff      = 450.0,
-    parameter real gain_db           = 80.0,
-    parameter real reset_pedestal_mv = 1.2,
-    parameter real wide_pedestal_mv  = 1.2,
-    parameter real held_step_mv      = 0.0,
-    parameter real previous_cycle_mv = 0.0,
-    parameter real offset_mv         = 0.0,
-    parameter real reference_v       = 1.15
-);
-
-    localparam real period_ns  = 500.0;
-    localparam int  last_cycle = 13;
+module model_sequence;
 
     logic       phi_rst, phi_int, phi_dec, range_wide, rst_n;
     logic [7:0] in, w;
-    real        vthresh;
+    real        vthresh, out;
+    logic       act, act_valid;
 
-    logic rst, hold, wide, drive, clk, dec, act, act_valid;
-    real  out;
-
-    column_control control (
-        .phi_rst, .phi_int, .phi_dec, .range_wide, .rst_n, .dec,
-        .rst, .hold, .wide, .drive, .clk, .act, .act_valid
+    modelled_column column (
+        .phi_rst, .phi_int, .phi_dec, .range_wide, .rst_n, .in, .w, .vthresh,
+        .out, .act, .act_valid
     );
 
-    column_model #(
-        .unit_cap_ff(unit_cap_ff),
-        .plate_step_v(plate_step_v),
-        .cf_fine_ff(cf_fine_ff),
-        .cf_wide_ff(cf_wide_ff),
-        .bitline_cap_ff(bitline_cap_ff),
-        .input_cap_ff(input_cap_ff),
-        .gain_db(gain_db),
-        .reset_pedestal_mv(reset_pedestal_mv),
-        .wide_pedestal_mv(wide_pedestal_mv),
-        .held_step_mv(held_step_mv),
-        .previous_cycle_mv(previous_cycle_mv),
-        .offset_mv(offset_mv),
-        .reference_v(reference_v)
-    ) column (
-        .rst, .hold, .wide, .drive, .clk, .in, .w, .vthresh, .out, .dec
-    );
+    // cycles from the file named by +cycles, one "range in w" line each
+    logic       ranges[$];
+    logic [7:0] inputs[$], weights[$];
 
-    // the column deck's sequence: cycle 0 is the lead-in, cycles 1 to 9 are
-    // fine counts 0 to 8, cycles 10 to 13 one wide group of 8 counts a vector
-    function automatic int total(input int cycle);
-        return cycle > 9 ? 8 * (cycle - 9) : cycle - 1;
-    endfunction
+    task automatic read_cycles;
+        string      path;
+        int         file;
+        int         fields, range;
+        logic [7:0] input_bits, weight_bits;
+        if (!$value$plusargs("cycles=%s", path))
+            $fatal(1, "no +cycles file");
+        file = $fopen(path, "r");
+        if (file == 0)
+            $fatal(1, "cannot read %s", path);
+        forever begin
+            fields = $fscanf(file, " %d %h %h", range, input_bits, weight_bits);
+            if (fields <= 0 && $feof(file))
+                break;
+            if (fields != 3 || range < 0 || range > 1 || ^{input_bits, weight_bits} === 1'bx)
+                $fatal(1, "garbled line %0d of %s", ranges.size() + 1, path);
+            ranges.push_back(range);
+            inputs.push_back(input_bits);
+            weights.push_back(weight_bits);
+        end
+        $fclose(file);
+        if (ranges.size() < 2)
+            $fatal(1, "%s holds no cycle after the lead-in", path);
+    endtask
+
+    // counts since the last reset that cleared Cf
+    int total = 0;
+
+    always @(posedge phi_rst)
+        if (!column.hold)
+            total = 0;
 
     initial begin : rst_n_release
         rst_n = 1'b0;
         #300 rst_n = 1'b1;
     end
 
+    // Inputs change 50 ns into the reset and the range 10 ns before it. The
+    // first cycle is the lead-in and gives no record.
     initial begin : phases
-        {phi_rst, phi_int, phi_dec, range_wide} = '0;
-        in = '0;
-        w = '1;
+        read_cycles();
+        {phi_rst, phi_int, phi_dec} = '0;
+        {in, w} = '0;
+        range_wide = ranges[0];
         vthresh = 0.9;
 
-        for (int cycle = 0; cycle <= last_cycle; cycle++) begin
+        foreach (ranges[cycle]) begin
             phi_rst = 1'b1;
-            #50 if (cycle >= 2)
-                in[cycle - 2] = 1'b1;
+            #50 in = inputs[cycle];
+            w = weights[cycle];
+            for (int i = 0; i < 8; i++)
+                total += in[i] & w[i];
             #100 phi_rst = 1'b0;
             #20 phi_int = 1'b1;
             #230 phi_int = 1'b0;
             #18 if (cycle > 0)
-                $display("record %0d %0d %.9f", cycle > 9, total(cycle), out);
+                $display("record %0d %0d %.9f %.9f", column.wide, total, out, column.model.stored_v);
             #2 phi_dec = 1'b1;
             #60 phi_dec = 1'b0;
-            #10 if (cycle == 9)
-                range_wide = 1'b1;
+            #10 if (cycle + 1 < ranges.size())
+                range_wide = ranges[cycle + 1];
             #10;
         end
         $finish;

@@ -14,21 +14,16 @@ module column_bench;
     logic [7:0] in, w;
     real        vthresh;
 
-    logic rst, hold, wide, drive, clk, dec, act, act_valid;
-    real  out;
+    logic act, act_valid;
 
-    column_control control (
-        .phi_rst, .phi_int, .phi_dec, .range_wide, .rst_n, .dec,
-        .rst, .hold, .wide, .drive, .clk, .act, .act_valid
+    modelled_column column (
+        .phi_rst, .phi_int, .phi_dec, .range_wide, .rst_n, .in, .w, .vthresh,
+        .out(), .act, .act_valid
     );
 
     // the project's bounds on the held-reset step and the previous cycle
-    column_model #(
-        .held_step_mv(0.3),
-        .previous_cycle_mv(0.3)
-    ) column (
-        .rst, .hold, .wide, .drive, .clk, .in, .w, .vthresh, .out, .dec
-    );
+    defparam column.model.held_step_mv      = 0.3;
+    defparam column.model.previous_cycle_mv = 0.3;
 
     integer stimulus_seed = 1;
     integer reset_seed    = 2;

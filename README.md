@@ -97,7 +97,7 @@ The whole `.ci/run` took 18 min 13 s on 8 cores and 135 CPU-minutes (user plus s
 | layout/ | Magic Tcl scripts of the csa and the comparator, and the picture script |
 | netlist/ | column.spice, the column above the leaves |
 | rtl/ | column_control.sv |
-| model/ | column_model.sv, the real-number model of the column |
+| model/ | column_model.sv, the real-number model of the column, and modelled_column.sv, the model joined to the control logic |
 | bench/ | ngspice benches, the threshold search and the logic bench |
 | flow/ | the stock OpenROAD flow's settings, the SDC of column_control, the flow script and its timing session |
 | scripts/ | Tcl measurement procedures, the synthesis script and the netlist writer |
