@@ -143,6 +143,39 @@ The model bench (``bench/model.tcl``) takes the model's parameters at each corne
 
 The first synapse run gave 10.44 fC a count at tt, 2.9 % more than its 20.30 fF of MIM and strap, which would have put the model's count 8 about 14 mV below the column. The charge came from a measure that integrated the source's current over its saved points, which sample the plate's sub-nanosecond edge too coarsely. The current is now integrated on a 1 pF capacitor by a current-controlled source, which gives 10.15 fC. The model also had one pedestal for both ranges, but at zero counts the csa run's output sits 0.005 mV above 1.15 V in the fine range and 0.91 mV below it in the wide range at tt, as the column's does, so the model gained a wide-range pedestal. At ss_cold the wide outputs then read 1.28 mV below the model, because the csa run's first wide vector follows a full-scale fine cycle and its pedestal held the 0.60 mV previous-cycle shift that the model adds again. That share is now taken out of the wide pedestal, and the largest difference is 0.34, 0.78, 0.29 and 0.32 mV at tt, ss_cold, ff_hot and ff_hot_lowvdd (``signoff sim signoff/assaycolumn.toml model``), in the wide range at every corner.
 
+Reset level stored by the comparator
+------------------------------------
+
+The comparator will store the reset level. While ``rst`` is high it samples ``out`` against ``vsum_ref`` together with its own offset, and at the decision it fires when ``out`` has fallen from the stored level by more than ``vsum_ref`` less ``vthresh``. The csa's offset at ``out`` during the reset and the comparator's offset then cancel. The injection of the reset gate as it opens comes after the sample and is not cancelled. The model's one pedestal a range held both parts, so it could not say what the new comparator sees. It now has ``reset_level_mv``, ``out`` less the reference while ``rst`` is high, and the fine and wide pedestals and the held step are the steps of ``out`` from that level. Its comparator follows ``out`` while ``rst`` is high, held resets included, freezes the level as ``rst`` falls and decides on ``out`` less the stored level against ``vthresh`` less the reference. ``offset_mv`` is now the residue left after the store.
+
+The csa block run reads ``out`` 145 ns into each of its seven resets. The level is their mean, and each step is taken from it. The seven levels of a run span 0.03 mV at tt and 0.07 mV at ss_cold. At tt the csa sits 0.95 mV below the reference in the reset and steps up by 0.96 mV as reset opens, so the output at zero counts lies within 0.01 mV of 1.15 V, as the single pedestal had found. The stored level removes the first part and leaves the comparator with the second.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+     - ff_hot_lowvdd
+   * - reset level (mV)
+     - -0.95
+     - -1.73
+     - +0.24
+     - +0.22
+   * - fine pedestal (mV)
+     - +0.96
+     - +0.82
+     - +1.08
+     - +0.29
+   * - wide pedestal (mV)
+     - +0.03
+     - -0.34
+     - +0.07
+     - -0.07
+
+The model's outputs are unchanged by the split. Against the column it reads 0.36, 0.78, 0.29 and 0.31 mV at tt, ss_cold, ff_hot and ff_hot_lowvdd (``signoff sim signoff/assaycolumn.toml model``, 163 CPU-seconds for the four corners). The column deck also reads ``out`` in each reset, and ``out`` less that level, which the new comparator decides on, agrees with the model within 0.35, 0.75, 0.28 and 0.31 mV. The column still has the present comparator, so these figures cover the csa and not the store itself.
+
 Crossings
 ---------
 
