@@ -21,7 +21,7 @@ set size(xm35)  {1 2 1}
 set size(xm36)  {0.6 1 1}
 set size(xm11)  {6 0.15 1}
 set size(xm12)  {0.42 0.15 1}
-set size(xm13)  {2.75 0.15 1}
+set size(xm13)  {2.85 0.15 1}
 set size(xm14)  {7.5 0.15 1}
 set size(xm15)  {3.4 0.15 1}
 set size(xm37)  {4.1 0.15 1}

@@ -98,7 +98,7 @@ C {devices/lab_pin.sym} 860 230 0 1 {name=l50 lab=out}
 C {devices/lab_pin.sym} 820 200 0 0 {name=l51 lab=rst}
 C {devices/lab_pin.sym} 860 200 0 1 {name=l52 lab=vss}
 T {reset NMOS, off near 1.15 V} 780 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 400 0 0 {name=M13 L=0.15 W=2.75 nf=1 mult=1 ad=0.7975 as=0.7975 pd=6.08 ps=6.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 840 400 0 0 {name=M13 L=0.15 W=2.85 nf=1 mult=1 ad=0.8265 as=0.8265 pd=6.28 ps=6.28 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 430 0 1 {name=l53 lab=bl}
 C {devices/lab_pin.sym} 860 370 0 1 {name=l54 lab=bl}
 C {devices/lab_pin.sym} 820 400 0 0 {name=l55 lab=rst}
