@@ -17,9 +17,10 @@ set resolution 0.0005
 set period 500e-9
 set last_cycle 120
 
-# half-width of the fine bracket around the first cycle's prediction, about twice the
-# comparator's offset sigma; a trip beyond it moves the bracket
-set margin 0.002
+# half-width of the fine bracket around the first cycle's prediction, about 2.5
+# times the sigma of the offset left after storage; a trip beyond it moves the
+# bracket
+set margin 0.001
 
 # The whole search is one transient. It stops 50 ns into the reset of every
 # cycle, where the inputs, the threshold and the range for the next cycle are
@@ -56,6 +57,9 @@ close $channel
 
 set spice [ngspice::start $deck]
 set cycle 0
+
+# each cycle's count, threshold, seen level and decision, for reading afterwards
+set trace [open [file join $env(SIGNOFF_DIR) cycles.txt] w]
 
 proc level {text name} {
     expr {[ngspice::value $text $name] > $::supply / 2.0 ? 1 : 0}
@@ -108,7 +112,9 @@ proc cycle {count threshold} {
     set ::out [ngspice::value $text out_sample]
     set ::reset [ngspice::value $text reset_sample]
     set ::seen [seen $::out $::reset]
-    list [level $text act_sample] [level $text valid_sample]
+    set decision [list [level $text act_sample] [level $text valid_sample]]
+    puts $::trace [format "%d %d %.6f %.6f %d %d" [expr {$cycle - 1}] $count $threshold $::seen {*}$decision]
+    return $decision
 }
 
 # range_wide is sampled as phi_rst rises, so this takes effect from the next cycle
@@ -239,10 +245,12 @@ if {[catch {
     }
 } message]} {
     ngspice::stop $spice
+    close $trace
     puts stderr $message
     exit 1
 }
 ngspice::stop $spice
+close $trace
 
 lassign $wide wide_full wide_zero
 puts "cycles = $cycle"
