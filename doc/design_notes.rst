@@ -146,7 +146,7 @@ The first synapse run gave 10.44 fC a count at tt, 2.9 % more than its 20.30 fF 
 Reset level stored by the comparator
 ------------------------------------
 
-The comparator will store the reset level. While ``rst`` is high it samples ``out`` against ``vsum_ref`` together with its own offset, and at the decision it fires when ``out`` has fallen from the stored level by more than ``vsum_ref`` less ``vthresh``. The csa's offset at ``out`` during the reset and the comparator's offset then cancel. The injection of the reset gate as it opens comes after the sample and is not cancelled. The model's one pedestal a range held both parts, so it could not say what the new comparator sees. It now has ``reset_level_mv``, ``out`` less the reference while ``rst`` is high, and the fine and wide pedestals and the held step are the steps of ``out`` from that level. Its comparator follows ``out`` while ``rst`` is high, held resets included, freezes the level as ``rst`` falls and decides on ``out`` less the stored level against ``vthresh`` less the reference. ``offset_mv`` is now the residue left after the store.
+The comparator stores the reset level. While ``rst`` is high it samples ``out`` against ``vsum_ref`` together with its own offset, and at the decision it fires when ``out`` has fallen from the stored level by more than ``vsum_ref`` less ``vthresh``. The csa's offset at ``out`` during the reset and the comparator's offset then cancel. The injection of the reset gate as it opens comes after the sample and is not cancelled. The model's one pedestal a range held both parts, so it could not say what the storing comparator sees. It now has ``reset_level_mv``, ``out`` less the reference while ``rst`` is high, and the fine and wide pedestals and the held step are the steps of ``out`` from that level. Its comparator follows ``out`` while ``rst`` is high, held resets included, freezes the level as ``rst`` falls and decides on ``out`` less the stored level against ``vthresh`` less the reference. ``offset_mv`` is now the residue left after the store.
 
 The csa block run reads ``out`` 145 ns into each of its seven resets. The level is their mean, and each step is taken from it. The seven levels of a run span 0.03 mV at tt and 0.07 mV at ss_cold. At tt the csa sits 0.95 mV below the reference in the reset and steps up by 0.96 mV as reset opens, so the output at zero counts lies within 0.01 mV of 1.15 V, as the single pedestal had found. The stored level removes the first part and leaves the comparator with the second.
 
