@@ -203,11 +203,11 @@ C {devices/lab_pin.sym} 1420 1030 0 0 {name=l136 sig_type=std_logic lab=latch_in
 C {devices/lab_pin.sym} 1420 970 0 0 {name=l137 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1380 1000 0 0 {name=l138 sig_type=std_logic lab=az_b}
 C {devices/lab_pin.sym} 1420 1000 0 0 {name=l139 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1200 0 0 {name=C1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1200 0 0 {name=C1 model=cap_mim_m3_1 W=9.5 L=9.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 1170 0 1 {name=l140 sig_type=std_logic lab=latch_in_n}
 C {devices/lab_pin.sym} 1000 1230 0 1 {name=l141 sig_type=std_logic lab=pre_n}
-T {top plates float on the latch side, bottom plates and their parasitic sit on the driven preamplifier outputs} 1070 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 1200 0 0 {name=C2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+T {top plates float on the latch side, bottom plates and their parasitic sit on the driven preamplifier outputs; 9.5 um, 0.19 pF, so that the pair fits between the supply columns} 1070 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 1200 0 0 {name=C2 model=cap_mim_m3_1 W=9.5 L=9.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 1170 0 1 {name=l142 sig_type=std_logic lab=latch_in_p}
 C {devices/lab_pin.sym} 1400 1230 0 1 {name=l143 sig_type=std_logic lab=pre_p}
 T {switch timing} 1800 820 0 0 0.2 0.2 {}
@@ -262,13 +262,13 @@ C {devices/lab_pin.sym} 2720 1370 0 0 {name=l180 sig_type=std_logic lab=pass_ser
 C {devices/lab_pin.sym} 2720 1430 0 0 {name=l181 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2680 1400 0 0 {name=l182 sig_type=std_logic lab=az_b}
 C {devices/lab_pin.sym} 2720 1400 0 0 {name=l183 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1500 0 0 {name=M44 L=5 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1500 0 0 {name=M44 L=1.8 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 1470 0 0 {name=l201 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1020 1530 0 0 {name=l202 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 980 1500 0 0 {name=l203 sig_type=std_logic lab=pre_n}
 C {devices/lab_pin.sym} 1020 1500 0 0 {name=l204 sig_type=std_logic lab=vss}
-T {gate capacitors keep the preamplifier outputs inside the cascode headroom while the latch kicks its inputs 0.3 V down through the storage capacitors; without them the preamplifier gain halves during the decision and the stored offset comes back} 1070 1480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 1500 0 0 {name=M45 L=5 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {gate capacitors, drawn beside the cascodes at their height, keep the preamplifier outputs inside the cascode headroom while the latch kicks its inputs 0.3 V down through the storage capacitors; without them the preamplifier gain halves during the decision and the stored offset comes back} 1070 1480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1500 0 0 {name=M45 L=1.8 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 1470 0 0 {name=l205 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1420 1530 0 0 {name=l206 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1380 1500 0 0 {name=l207 sig_type=std_logic lab=pre_p}
