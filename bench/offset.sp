@@ -35,30 +35,30 @@ xdut inp inn ref az clk vbc dec vdd 0 comparator
 
 .control
 * Each trial is a fresh run with one az phase and one decision, and dec high means the
-* trial lies below the trip. Eight halvings of the 10 mV bracket leave 0.04 mV. A bracket
+* trial lies below the trip. Seven halvings of the 6 mV bracket leave 0.047 mV. A bracket
 * end that no trial has moved is run after them, so the bracket is checked.
 foreach tag 065 115
   alter vlevel dc = {$tag}e-2
   set search_ok = 1
-  set bracket_low = -5e-3
-  set bracket_high = 5e-3
+  set bracket_low = -3e-3
+  set bracket_high = 3e-3
   set low = $bracket_low
   set high = $bracket_high
   set low_moved = 0
   set high_moved = 0
   set step = 0
-  while $step < 10
+  while $step < 9
     set run_trial = 1
-    if $step < 8
+    if $step < 7
       let middle = ($low + $high) / 2
       set trial = "$&middle"
     end
-    if $step = 8
+    if $step = 7
       set trial = $low
       let run_trial = 1 - $low_moved
       set run_trial = "$&run_trial"
     end
-    if $step = 9
+    if $step = 8
       set trial = $high
       let run_trial = 1 - $high_moved
       set run_trial = "$&run_trial"
@@ -67,10 +67,10 @@ foreach tag 065 115
       let target = {$tag}e-2 + $trial
       set target = "$&target"
       alter @vinp[pwl] = [ 0 1.15 170n 1.15 180n $target ]
-      tran 1n 470n
+      tran 2n 470n
       let final = length(v(dec)) - 1
       let below = v(dec)[final] gt 0.5 * v(vdd)[0]
-      if $step < 8
+      if $step < 7
         if below
           set low = $trial
           set low_moved = 1
@@ -79,12 +79,12 @@ foreach tag 065 115
           set high_moved = 1
         end
       end
-      if $step = 8
+      if $step = 7
         if below = 0
           set search_ok = 0
         end
       end
-      if $step = 9
+      if $step = 8
         if below = 1
           set search_ok = 0
         end
