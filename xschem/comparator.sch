@@ -203,11 +203,11 @@ C {devices/lab_pin.sym} 1420 1030 0 0 {name=l136 sig_type=std_logic lab=latch_in
 C {devices/lab_pin.sym} 1420 970 0 0 {name=l137 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1380 1000 0 0 {name=l138 sig_type=std_logic lab=az_b}
 C {devices/lab_pin.sym} 1420 1000 0 0 {name=l139 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1200 0 0 {name=C1 model=cap_mim_m3_1 W=9.5 L=9.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1200 0 0 {name=C1 model=cap_mim_m3_1 W=9 L=10.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 1170 0 1 {name=l140 sig_type=std_logic lab=latch_in_n}
 C {devices/lab_pin.sym} 1000 1230 0 1 {name=l141 sig_type=std_logic lab=pre_n}
-T {top plates float on the latch side, bottom plates and their parasitic sit on the driven preamplifier outputs; 9.5 um, 0.19 pF, so that the pair fits between the supply columns} 1070 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 1200 0 0 {name=C2 model=cap_mim_m3_1 W=9.5 L=9.5 MF=1 spiceprefix=X}
+T {top plates float on the latch side, bottom plates and their parasitic sit on the driven preamplifier outputs; 9 um wide, so that the pair fits between the supply columns with its top plates 1.34 um apart, and 10.5 um long for 0.2 pF} 1070 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 1200 0 0 {name=C2 model=cap_mim_m3_1 W=9 L=10.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 1170 0 1 {name=l142 sig_type=std_logic lab=latch_in_p}
 C {devices/lab_pin.sym} 1400 1230 0 1 {name=l143 sig_type=std_logic lab=pre_p}
 T {switch timing} 1800 820 0 0 0.2 0.2 {}
@@ -253,13 +253,13 @@ C {devices/lab_pin.sym} 3020 970 0 0 {name=l173 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2980 1000 0 0 {name=l174 sig_type=std_logic lab=az_b}
 C {devices/lab_pin.sym} 3020 1000 0 0 {name=l175 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 1200 0 0 {name=M42 L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2720 1170 0 0 {name=l176 sig_type=std_logic lab=pass_b}
-C {devices/lab_pin.sym} 2720 1230 0 0 {name=l177 sig_type=std_logic lab=pass_series}
+C {devices/lab_pin.sym} 2720 1170 0 0 {name=l176 sig_type=std_logic lab=pass_series}
+C {devices/lab_pin.sym} 2720 1230 0 0 {name=l177 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2680 1200 0 0 {name=l178 sig_type=std_logic lab=pass}
 C {devices/lab_pin.sym} 2720 1200 0 0 {name=l179 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 1400 0 0 {name=M43 L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2720 1370 0 0 {name=l180 sig_type=std_logic lab=pass_series}
-C {devices/lab_pin.sym} 2720 1430 0 0 {name=l181 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2720 1370 0 0 {name=l180 sig_type=std_logic lab=pass_b}
+C {devices/lab_pin.sym} 2720 1430 0 0 {name=l181 sig_type=std_logic lab=pass_series}
 C {devices/lab_pin.sym} 2680 1400 0 0 {name=l182 sig_type=std_logic lab=az_b}
 C {devices/lab_pin.sym} 2720 1400 0 0 {name=l183 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 1500 0 0 {name=M44 L=1.8 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
