@@ -34,7 +34,7 @@ build/gds/%.gds: layout/%.tcl
 
 # pictures of the layouts for the documents, drawn by KLayout, whose scripts are Python
 picture_size_csa := 640 500
-picture_size_comparator := 200 780
+picture_size_comparator := 200 940
 
 pictures: $(drawn:%=doc/%_layout.png)
 

@@ -10,11 +10,24 @@ set size(precharge) {0.5 0.15 1}    ;# xm11 xm12 xm13 xm14
 set size(sr_p)      {1 0.15 1}      ;# xm15 xm17 xm19 xm20 xm23 xm24
 set size(sr_n)      {0.5 0.15 1}    ;# xm16 xm18 xm21 xm22 xm25 xm26
 set size(load)      {1.41 179}      ;# xr1 xr2 res_high_po, width and length
+set size(inn_n)     {1 0.15 1}      ;# xm29, nfet_01v8_lvt
+set size(inn_p)     {2 0.35 1}      ;# xm30, pfet_01v8_lvt
+set size(ref)       {1 0.15 1}      ;# xm31
+set size(clamp)     {0.42 0.5 1}    ;# xm32 xm33
+set size(logic_p)   {1 0.15 1}      ;# xm34 xm36 xm38 xm40 xm41
+set size(logic_n)   {0.5 0.15 1}    ;# xm35 xm37 xm39 xm42 xm43
+set size(pre_cap)   {10 1.8 1}      ;# xm44 xm45
+set size(storage)   {9 10.5}        ;# xc1 xc2 cap_mim_m3_1, width and length
 
 # drawing, in um
 
 proc um {value} {
     return [format %.3fum $value]
+}
+
+# a level on the 10 nm grid, so that wires centred on it keep their width
+proc on_grid {value} {
+    expr {round($value * 100) / 100.0}
 }
 
 proc rect {layer x1 y1 x2 y2} {
@@ -46,9 +59,22 @@ proc via2 {x y} {
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
+# the metal3 pad is long enough for the metal3 minimum area
+proc via3 {x y} {
+    rect m3 [expr {$x - 0.2}] [expr {$y - 0.31}] [expr {$x + 0.2}] [expr {$y + 0.31}]
+    rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
 proc stack {x y} {
     via1 $x $y
     via2 $x $y
+}
+
+proc tower {x y} {
+    via1 $x $y
+    via2 $x $y
+    via3 $x $y
 }
 
 # contact on a guard ring's local interconnect
@@ -296,6 +322,18 @@ hwire m1 $y_mid [ring xm27 right] [ring xm28 left] 0.32
 feed [ring xm27 left] $y_mid -$col_vss
 feed [ring xm28 right] $y_mid $col_vss
 
+# gate capacitors on the preamplifier outputs, beside the cascodes at their height
+set pre_cap_width [ring_width $pre_cap_w $pre_cap_l $pre_cap_nf]
+mos xm44 nfet_01v8 [expr {[ring xm27 left] - $pre_cap_width}] $y_cascode $pre_cap_w $pre_cap_l $pre_cap_nf
+mos xm45 nfet_01v8 [ring xm28 right] $y_cascode $pre_cap_w $pre_cap_l $pre_cap_nf
+foreach name {xm44 xm45} side {-1 1} {
+    strap $name 0 left
+    strap $name 1 right
+    via1 [gate $name 0] [pad $name bottom] 1
+    hwire m2 [pad $name bottom] [expr {$side * $col_pre}] [gate $name 0]
+    via2 [expr {$side * $col_pre}] [pad $name bottom]
+}
+
 # input pair: rows of blocks A B over B A, the blocks sharing the tail strip
 set row_height [expr {$pair_finger + 1.57}]
 set y_row1 [expr {$y_cascode - 0.8 - $row_height}]
@@ -367,7 +405,7 @@ foreach name {xq1 xq1 xq2 xq2} index [list $left_gate $right_gate [expr {$right_
 hwire m2 $y_inp -$port_x [gate xq2 [expr {$right_gate + 1}]]
 hwire m2 $y_inn [gate xq2 [expr {$left_gate - 1}]] $port_x
 pin inp metal2 [expr {-$port_x + 0.2}] $y_inp
-pin inn metal2 [expr {$port_x - 0.2}] $y_inn
+via2 $port_x $y_inn
 foreach name {xq1 xq2} fraction {0.6 0.8} {
     feed [ring $name left] [level $name $fraction] -$col_vss
     feed [ring $name right] [level $name $fraction] $col_vss
@@ -448,21 +486,22 @@ foreach x [list -$x_clock $x_clock] {
     vwire m3 $x [level xm4 0.5] $y_t2
 }
 
-# preamplifier outputs to the input gates
+# latch input gates, which the storage capacitors feed on metal4
 set last [expr {2 * $latch_in_nf - 1}]
 foreach side {bottom top} {
     gatebar xm56 0 [expr {$latch_in_nf - 1}] $side
     gatebar xm56 $latch_in_nf $last $side
 }
 set y_gates [pad xm56 top]
+set col_store 9.3
 foreach side {-1 1} index [list 0 $last] i [list [lindex $xr1 0] [lindex $xr2 0]] {
     via1 [gate xm56 $index] $y_gates 1
-    hwire m2 $y_gates [expr {$side * $col_pre}] [gate xm56 $index]
-    via2 [expr {$side * $col_pre}] $y_gates
+    hwire m2 $y_gates [expr {$side * $col_store}] [gate xm56 $index]
+    via2 [expr {$side * $col_store}] $y_gates
+    via3 [expr {$side * $col_store}] $y_gates
     via1 [segment xr $i] $low
     hwire m2 $low [expr {$side * $col_pre}] [segment xr $i]
     via2 [expr {$side * $col_pre}] $low
-    vwire m3 [expr {$side * $col_pre}] $low $y_gates
 }
 
 # cross-coupled gates below the row
@@ -648,12 +687,175 @@ foreach side {-1 1} p {xm15 xm17} n {xm16 xm18} {
 # one n-well over the pmos of the latch
 rect nwell [expr {[ring xm15 left] - 0.265}] [expr {$y_srp - 0.265}] [expr {[ring xm17 right] + 0.265}] [expr {[ring xm910 top] + 0.265}]
 
-# supply columns on both sides, so that both preamplifier outputs have vss beside them
+# offset storage below the set-reset latch, the capacitors first, then a pmos and an nmos row
 set y_base [expr {$y_under - 0.6}]
+set storage_width [expr {$storage_w + 1.86}]
+set storage_height [expr {$storage_l + 0.4}]
+set y_storage [on_grid [expr {$y_base - 2.0 - $storage_height}]]
+
+# the capacitors mirror each other about the axis, their bottom-plate strips outward
+# each top plate keeps 1.34 um from the other's bottom plate and from the clock column
+box values [um [expr {-0.6 - $storage_width}]] [um $y_storage] [um [expr {-0.6 - $storage_width}]] [um $y_storage]
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xc1 w $storage_w l $storage_l
+select cell xc1
+sideways
+box values [um 0.6] [um $y_storage] [um 0.6] [um $y_storage]
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xc2 w $storage_w l $storage_l
+select clear
+
+# bottom plates on the preamplifier columns
+foreach side {-1 1} {
+    vwire m3 [expr {$side * $col_pre}] [expr {$y_storage + $storage_height - 0.5}] $low
+}
+
+# switch timing in the middle of the rows, the inn and ref switches to its right
+set y_az_b [expr {$y_storage - 1.5}]
+set y_pass [expr {$y_az_b - 0.8}]
+set y_p [expr {$y_pass - 0.6 - ($logic_p_w + 1.66)}]
+set y_n [expr {$y_p - 2.0}]
+set logic_width [ring_width $logic_p_w $logic_p_l $logic_p_nf]
+set x_logic -7.5
+foreach p {xm34 xm36 xm38 xm40 xm41} n {xm35 xm37 xm39 xm42 xm43} k {0 1 2 3 4} {
+    set x [expr {$x_logic + $k * $logic_width}]
+    mos $p pfet_01v8 $x $y_p $logic_p_w $logic_p_l $logic_p_nf
+    mos $n nfet_01v8 $x [expr {$y_n - ($logic_n_w + 1.57)}] $logic_n_w $logic_n_l $logic_n_nf
+    vwire m1 [gate $p 0] [pad $p bottom] [pad $n top] 0.29
+}
+set clamp_width [ring_width $clamp_w $clamp_l $clamp_nf]
+mos xm32 pfet_01v8 [expr {-$col_store - 0.57}] $y_p $clamp_w $clamp_l $clamp_nf
+mos xm33 pfet_01v8 [expr {$col_store + 0.57 - $clamp_width}] $y_p $clamp_w $clamp_l $clamp_nf
+mos xm30 pfet_01v8_lvt 1.4 $y_p $inn_p_w $inn_p_l $inn_p_nf
+mos xm31 pfet_01v8 4.4 $y_p $ref_w $ref_l $ref_nf
+mos xm29 nfet_01v8_lvt [expr {[strip xm30 1] - 1.01}] [expr {$y_n - ($inn_n_w + 1.57)}] $inn_n_w $inn_n_l $inn_n_nf
+
+# supply strips
+foreach name {xm34 xm36 xm38 xm40 xm41 xm35 xm37 xm39 xm42} {
+    strap $name 0 left
+}
+strap xm32 1 right
+strap xm33 0 left
+
+# inverter outputs, with a hop in the channel to the next gate
+set y_hop [expr {$y_p - 0.7}]
+foreach p {xm34 xm36 xm38} n {xm35 xm37 xm39} next {xm36 xm38 xm40} {
+    set x [strip $p 1]
+    via1 $x [level $p 0.5]
+    via1 $x [level $n 0.5]
+    vwire m2 $x [level $n 0.5] [level $p 0.5] 0.26
+    hwire m2 $y_hop $x [expr {$x + 0.39}] 0.26
+    via1 [expr {$x + 0.39}] $y_hop
+    hwire m1 $y_hop [expr {$x + 0.39}] [gate $next 0] 0.26
+}
+
+# nand: parallel pmos, series nmos with pass_series between them
+foreach name {xm40 xm41} {
+    via1 [strip $name 1] [level $name 0.5]
+}
+hwire m2 [level xm40 0.5] [strip xm40 1] [strip xm41 1]
+hwire m1 [level xm42 0.5] [strip xm42 1] [strip xm43 0] 0.23
+strap xm41 0 left
+set x_pass_b [strip xm41 1]
+via1 $x_pass_b [level xm43 0.5]
+vwire m2 $x_pass_b [level xm43 0.5] [level xm41 0.5] 0.26
+
+# pass_b to the inn pmos
+hwire m2 $y_hop $x_pass_b [expr {$x_pass_b + 0.39}] 0.26
+via1 [expr {$x_pass_b + 0.39}] $y_hop
+hwire m1 $y_hop [expr {$x_pass_b + 0.39}] [gate xm30 0] 0.26
+vwire m1 [gate xm30 0] $y_hop [pad xm30 bottom] 0.26
+
+# az_b and pass across the top of the pmos row
+foreach name {xm32 xm41 xm33} {
+    via1 [gate $name 0] [pad $name top] 1
+    vwire m2 [gate $name 0] [pad $name top] $y_az_b 0.26
+    via2 [gate $name 0] $y_az_b
+}
+vwire m2 [strip xm34 1] [level xm34 0.5] $y_az_b 0.26
+via2 [strip xm34 1] $y_az_b
+hwire m3 $y_az_b [gate xm32 0] [gate xm33 0]
+via1 [gate xm31 0] [pad xm31 top] 1
+vwire m2 [gate xm31 0] [pad xm31 top] $y_pass 0.26
+via2 [gate xm31 0] $y_pass
+vwire m2 [strip xm38 1] [level xm38 0.5] $y_pass 0.26
+via2 [strip xm38 1] $y_pass
+hwire m3 $y_pass [strip xm38 1] [gate xm31 0]
+
+# pass under the nmos row to the inn nmos
+set y_pass_n [expr {[ring xm29 bottom] - 0.6}]
+vwire m2 [strip xm38 1] $y_pass_n [level xm39 0.5] 0.26
+hwire m2 $y_pass_n [strip xm38 1] [gate xm29 0]
+via1 [gate xm29 0] $y_pass_n
+vwire m1 [gate xm29 0] $y_pass_n [pad xm29 bottom] 0.26
+
+# az from the left edge to the first inverter
+set y_az [pad xm35 bottom]
+via1 [gate xm35 0] $y_az 1
+hwire m2 $y_az -$port_x [gate xm35 0]
+pin az metal2 [expr {-$port_x + 0.2}] $y_az
+
+# latch inputs, from the switches up through the top plates to the latch
+foreach name {xm32 xm33} side {-1 1} {
+    set x [expr {$side * $col_store}]
+    tower $x [level $name 0.5]
+    vwire m4 $x [level $name 0.5] $y_gates 0.3
+}
+
+# inn: both switch devices, down to the right edge
+set x_inn [expr {([strip xm30 0] + [strip xm29 0]) / 2}]
+set y_inn_pin [expr {$y_pass_n - 0.7}]
+stack [strip xm30 0] [level xm30 0.5]
+stack [strip xm29 0] [level xm29 0.2]
+vwire m3 $x_inn $y_inn_pin [level xm30 0.5] 0.4
+via2 $x_inn $y_inn_pin
+hwire m2 $y_inn_pin $x_inn $port_x
+pin inn metal2 [expr {$port_x - 0.2}] $y_inn_pin
+
+# gate_n: the switch side of all three devices, up the right edge to the pair on metal3,
+# where the supply columns shield it from the floating latch inputs
+set y_gate_n [expr {$y_n + 0.6}]
+via1 [strip xm30 1] [level xm30 0.5]
+via1 [strip xm29 1] [level xm29 0.8]
+vwire m2 [strip xm30 1] [level xm29 0.8] [level xm30 0.5] 0.26
+via1 [strip xm31 0] [level xm31 0.8]
+hwire m2 [level xm31 0.8] [strip xm30 1] [strip xm31 0]
+vwire m2 [strip xm31 0] $y_gate_n [level xm31 0.8] 0.26
+via2 [strip xm31 0] $y_gate_n
+via3 [strip xm31 0] $y_gate_n
+hwire m4 $y_gate_n [strip xm31 0] $port_x
+via3 $port_x $y_gate_n
+vwire m3 $port_x $y_gate_n $y_inn 0.4
+
+# ref to the right edge
+set y_ref [expr {$y_p - 1.0}]
+via1 [strip xm31 1] [level xm31 0.2]
+vwire m2 [strip xm31 1] $y_ref [level xm31 0.2] 0.26
+hwire m2 $y_ref [strip xm31 1] $port_x
+pin ref metal2 [expr {$port_x - 0.2}] $y_ref
+
+# unused gate pads
+foreach name {xm34 xm36 xm38 xm40 xm30} {
+    spare $name top
+}
+foreach name {xm37 xm39 xm42 xm43 xm31} {
+    spare $name bottom
+}
+spare xm29 top
+
+# rings joined along the rows, fed from the supply columns
+hwire li $y_p [ring xm32 left] [ring xm33 right] 0.17
+hwire li $y_n [ring xm35 left] [ring xm29 right] 0.17
+feed [ring xm32 left] [level xm32 0.5] -$col_vdd
+feed [ring xm33 right] [level xm33 0.5] $col_vdd
+feed [ring xm35 left] [level xm35 0.5] -$col_vss
+feed [ring xm29 right] [level xm29 0.5] $col_vss
+rect nwell [expr {[ring xm32 left] - 0.265}] [expr {$y_p - 0.265}] [expr {[ring xm33 right] + 0.265}] [expr {[ring xm30 top] + 0.265}]
+set y_bottom [expr {$y_inn_pin - 0.6}]
+
+# supply columns on both sides, so that both preamplifier outputs have vss beside them
 set y_roof 0.4
 foreach side {-1 1} {
-    vwire m3 [expr {$side * $col_vss}] $y_base $y_roof 0.6
-    vwire m3 [expr {$side * $col_vdd}] $y_base $y_roof 0.6
+    vwire m3 [expr {$side * $col_vss}] $y_bottom $y_roof 0.6
+    vwire m3 [expr {$side * $col_vdd}] $y_bottom $y_roof 0.6
 }
 hwire m2 $y_base -$col_vss $col_vss
 hwire m2 $y_roof -$col_vdd $col_vdd
@@ -671,4 +873,17 @@ pin clk metal3 0 [expr {$y_base - 0.4}]
 box values 0 0 0 0
 file mkdir build/gds
 gds write build/gds/comparator.gds
+
+# a Tcl error above stops the script before this check, and leaves no GDS behind
+set missing {}
+foreach name {inp inn ref az clk vbc dec vdd vss} {
+    if {[port $name index] eq ""} {
+        lappend missing $name
+    }
+}
+if {![file exists build/gds/comparator.gds] || [llength $missing]} {
+    puts stderr "layout/comparator.tcl: no GDS, or ports missing: $missing"
+    file delete -force build/gds/comparator.gds
+    exit 1
+}
 quit -noprompt
