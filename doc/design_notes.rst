@@ -245,3 +245,18 @@ Logic bench in Icarus
 ---------------------
 
 Three faults of the first logic bench came from the simulator and the bench, not from the logic. Icarus 13 returned 13 for ``$countones`` of 0xff & 0x0f, so the model counts the set bits one by one. An unknown ``wide`` at time 0 turned a conditional between two reals into 0/0, and the NaN stayed in the model's residue term, so the model now chooses the range with an if and an else. An ``rst_n`` given its value where it is declared makes no falling edge, so the flip-flops of the RTL stayed unknown; the bench now drives every input at time 0. The first reset test was also too weak, because its running case had been cleared by the phases before ``rst_n`` came. It now asserts ``rst_n`` while ``act`` and ``act_valid`` are still unknown, and releases it in each phase and gap.
+
+Stored offset back at the decision
+----------------------------------
+
+With output offset storage alone the comparator's offset sigma was still about 1 mV at tt, as large as before the change. When ``clk`` rises, the StrongARM input devices turn on and pull their floating gates down by about 0.3 V, and through the storage capacitors the preamplifier outputs fell from 1.44 V to 1.14 V, onto the cascode sources. The preamplifier gain halved during the first nanosecond of the decision, so half the stored offset came back. A 10/1.8 um gate capacitor on each preamplifier output, drawn beside the cascodes, keeps the outputs inside the cascode headroom. 0.2 pF did as well as 0.8 pF. The offset, the absolute mean plus 3 sigma of 20 samples on the schematic, is now 1.11, 1.00, 1.39 and 1.39 mV at 0.65 V at tt, ss_cold, ff_hot and ff_hot_lowvdd (``offset``). What remains is the latch's own offset over the preamplifier gain. With its inputs reset to vdd the StrongARM alone has a sigma of about 3 mV, shared about equally by the input and the cross-coupled NMOS pairs, and storage cannot cancel it.
+
+Latch inputs above the supply
+-----------------------------
+
+For 20 ns after az falls, ``gate_n`` already sits at ``vthresh`` while ``out`` still sits at its reset level, so the preamplifier is overdriven whenever the threshold lies far from ``vsum_ref``. One latch input then rises 0.3 to 0.4 V above vdd. With clamps of L = 0.15 um the clamp conducted from that input back to vdd and lost 3 mV of the stored level at tt and 25 mV at ff_hot, which gave 0.64 mV of offset at 0.65 V and none at 1.15 V on the nominal schematic at tt. The clamps are now 0.42/0.5 um, which loses 0.3 mV at ff_hot. Their on-resistance is 27 kOhm at ss_cold, so the latch inputs still settle well inside the 150 ns of az.
+
+Offset of the drawn comparator
+------------------------------
+
+On the first extraction the nominal offset was 0.57 mV at 0.65 V and 0.33 mV at 1.15 V at tt, against 0.02 mV on the schematic. ``gate_n`` ran on metal4 down the right edge, 4.7 um from the metal4 of ``latch_in_p`` over 43 um, and 0.71 fF between them moved the floating input when ``gate_n`` stepped from ``ref`` to ``inn``. ``gate_n`` now runs on metal3 beyond the supply columns, which leave 0.10 fF, and the nominal offset is 0.41 and 0.29 mV. The rest comes from the StrongARM as drawn: with the extraction's capacitors inside the latch removed, the offset falls to 0.02 mV at 1.15 V. On the extraction the absolute mean plus 3 sigma of 20 samples is 1.19, 0.99, 1.69 and 1.61 mV at 0.65 V at the four corners.

@@ -206,7 +206,7 @@ C {devices/lab_pin.sym} 1420 1000 0 0 {name=l139 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1200 0 0 {name=C1 model=cap_mim_m3_1 W=9 L=10.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 1170 0 1 {name=l140 sig_type=std_logic lab=latch_in_n}
 C {devices/lab_pin.sym} 1000 1230 0 1 {name=l141 sig_type=std_logic lab=pre_n}
-T {top plates float on the latch side, bottom plates and their parasitic sit on the driven preamplifier outputs; 9 um wide, so that the pair fits between the supply columns with its top plates 1.34 um apart, and 10.5 um long for 0.2 pF} 1070 1180 0 0 0.2 0.2 {}
+T {top plates float on the latch side, bottom plates and their parasitic sit on the driven preamplifier outputs; 9 um wide so that the pair fits between the supply columns at the MIM spacing rule, and 10.5 um long for 0.2 pF} 1070 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 1200 0 0 {name=C2 model=cap_mim_m3_1 W=9 L=10.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 1170 0 1 {name=l142 sig_type=std_logic lab=latch_in_p}
 C {devices/lab_pin.sym} 1400 1230 0 1 {name=l143 sig_type=std_logic lab=pre_p}
