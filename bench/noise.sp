@@ -16,9 +16,9 @@ vprobe probe 0 dc 0 ac 0
 xunit probe probe_sense sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
 vunit probe_sense 0 dc 0
 
-* one storage capacitor of the comparator on its own, for its kT/C
+* one storage capacitor of the comparator, 9 x 10.5 um as drawn, for its kT/C
 vstore store 0 dc 0 ac 0
-xstore store store_sense sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
+xstore store store_sense sky130_fd_pr__cap_mim_m3_1 W=9 L=10.5 MF=1 m=1
 vstore_sense store_sense 0 dc 0
 
 * circuit temperature for kT
