@@ -1,4 +1,4 @@
-comparator preamplifier gain, tail headroom, inn switch and clocked decisions
+comparator preamplifier gain, tail headroom, inn switch, clocked decisions and latch inputs under overdrive
 
 .param level_code=65 level={level_code/100}
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -48,6 +48,7 @@ xact act_clk dec 0 0 bench bench act sky130_fd_sc_hd__dfxtp_1
 .option reltol=1e-4
 
 .save v(vdd) v(xdut.tail) v(xdut.pre_p) v(xdut.pre_n) v(xdut.gate_n) v(inn) v(dec) i(vdd) i(vinn_sense)
+.save v(xdut.latch_in_p) v(xdut.latch_in_n)
 
 .control
 set gain_min = 1e9
@@ -126,5 +127,24 @@ end
 echo "decisions_correct = $&correct"
 echo "decisions_total = 8"
 echo "idd_ua = $&supply"
+
+* latch inputs with the preamplifier overdriven for a whole integrate phase, inp 0.58 V
+* above inn in the first cycle and 0.58 V below it in the second, read from the first
+* az phase on, since the operating point at time 0 leaves them floating
+alterparam level_code = 60
+reset
+alter @vstep_p[pwl] = [ 0 0 1n 0.55 170n 0.55 180n 0.58 500n 0.58 501n 0.55 670n 0.55 680n 0 ]
+alter @vstep_n[pwl] = [ 0 0 505n 0 515n 0.58 ]
+tran 0.2n 1u
+linearize v(xdut.latch_in_p) v(xdut.latch_in_n) v(vdd)
+let first = 100n / 0.2n
+let last = length(v(vdd)) - 1
+let highest = vecmax(v(xdut.latch_in_p)[first,last])
+let other = vecmax(v(xdut.latch_in_n)[first,last])
+if other > highest
+  let highest = other
+end
+let over = 1000 * (highest - v(vdd)[0])
+echo "latch_over_vdd_mv = $&over"
 .endc
 .end

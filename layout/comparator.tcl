@@ -13,7 +13,9 @@ set size(load)      {1.41 179}      ;# xr1 xr2 res_high_po, width and length
 set size(inn_n)     {1 0.15 1}      ;# xm29, nfet_01v8_lvt
 set size(inn_p)     {2 0.35 1}      ;# xm30, pfet_01v8_lvt
 set size(ref)       {1 0.15 1}      ;# xm31
-set size(clamp)     {0.42 0.5 1}    ;# xm32 xm33
+set size(clamp)     {1 0.35 1}      ;# xm32 xm33, pfet_01v8_lvt
+set size(diode)     {2 1 1}         ;# xm46, pfet_01v8_lvt
+set size(sink)      {0.5 2 1}       ;# xm47
 set size(logic_p)   {1 0.15 1}      ;# xm34 xm36 xm38 xm40 xm41
 set size(logic_n)   {0.5 0.15 1}    ;# xm35 xm37 xm39 xm42 xm43
 set size(pre_cap)   {10 1.8 1}      ;# xm44 xm45
@@ -722,8 +724,8 @@ foreach p {xm34 xm36 xm38 xm40 xm41} n {xm35 xm37 xm39 xm42 xm43} k {0 1 2 3 4} 
     vwire m1 [gate $p 0] [pad $p bottom] [pad $n top] 0.29
 }
 set clamp_width [ring_width $clamp_w $clamp_l $clamp_nf]
-mos xm32 pfet_01v8 [expr {-$col_store - 0.57}] $y_p $clamp_w $clamp_l $clamp_nf
-mos xm33 pfet_01v8 [expr {$col_store + 0.57 - $clamp_width}] $y_p $clamp_w $clamp_l $clamp_nf
+mos xm32 pfet_01v8_lvt [expr {-$col_store + 0.57 - $clamp_width}] $y_p $clamp_w $clamp_l $clamp_nf
+mos xm33 pfet_01v8_lvt [expr {$col_store - 0.57}] $y_p $clamp_w $clamp_l $clamp_nf
 mos xm30 pfet_01v8_lvt 1.4 $y_p $inn_p_w $inn_p_l $inn_p_nf
 mos xm31 pfet_01v8 4.4 $y_p $ref_w $ref_l $ref_nf
 mos xm29 nfet_01v8_lvt [expr {[strip xm30 1] - 1.01}] [expr {$y_n - ($inn_n_w + 1.57)}] $inn_n_w $inn_n_l $inn_n_nf
@@ -732,8 +734,6 @@ mos xm29 nfet_01v8_lvt [expr {[strip xm30 1] - 1.01}] [expr {$y_n - ($inn_n_w + 
 foreach name {xm34 xm36 xm38 xm40 xm41 xm35 xm37 xm39 xm42} {
     strap $name 0 left
 }
-strap xm32 1 right
-strap xm33 0 left
 
 # inverter outputs, with a hop in the channel to the next gate
 set y_hop [expr {$y_p - 0.7}]
@@ -836,7 +836,7 @@ pin ref metal2 [expr {$port_x - 0.2}] $y_ref
 foreach name {xm34 xm36 xm38 xm40 xm30} {
     spare $name top
 }
-foreach name {xm37 xm39 xm42 xm43 xm31} {
+foreach name {xm37 xm39 xm42 xm43 xm31 xm32 xm33} {
     spare $name bottom
 }
 spare xm29 top
@@ -844,12 +844,48 @@ spare xm29 top
 # rings joined along the rows, fed from the supply columns
 hwire li $y_p [ring xm32 left] [ring xm33 right] 0.17
 hwire li $y_n [ring xm35 left] [ring xm29 right] 0.17
-feed [ring xm32 left] [level xm32 0.5] -$col_vdd
-feed [ring xm33 right] [level xm33 0.5] $col_vdd
+feed [ring xm32 left] [level xm32 0.9] -$col_vdd
+feed [ring xm33 right] [level xm33 0.9] $col_vdd
 feed [ring xm35 left] [level xm35 0.5] -$col_vss
 feed [ring xm29 right] [level xm29 0.5] $col_vss
 rect nwell [expr {[ring xm32 left] - 0.265}] [expr {$y_p - 0.265}] [expr {[ring xm33 right] + 0.265}] [expr {[ring xm30 top] + 0.265}]
-set y_bottom [expr {$y_inn_pin - 0.6}]
+
+# latch reset level in a row of its own below, the diode right of the axis and its
+# current source left of it, fed with vbc down the left edge
+set y_latch_ref [expr {$y_inn_pin - 0.7}]
+foreach name {xm32 xm33} side {-1 1} {
+    set x [strip $name [expr {$side < 0 ? 0 : 1}]]
+    set x_drop [expr {$side * ($col_store + 1.1)}]
+    via1 $x [level $name 0.2]
+    hwire m2 [level $name 0.2] $x $x_drop 0.28
+    via2 $x_drop [level $name 0.2]
+    vwire m3 $x_drop $y_latch_ref [level $name 0.2]
+    via2 $x_drop $y_latch_ref
+}
+hwire m2 $y_latch_ref [expr {-$col_store - 1.1}] [expr {$col_store + 1.1}]
+set y_level_row [expr {$y_latch_ref - 0.6}]
+mos xm46 pfet_01v8_lvt 2.0 [expr {$y_level_row - ($diode_w + 1.66)}] $diode_w $diode_l $diode_nf
+mos xm47 nfet_01v8 -5.0 [expr {$y_level_row - ($sink_w + 1.57)}] $sink_w $sink_l $sink_nf
+strap xm46 0 left
+strap xm47 0 left
+foreach name {xm46 xm47} {
+    set x [strip $name 1]
+    via1 $x [level $name 0.5]
+    vwire m2 $x $y_latch_ref [level $name 0.5] 0.26
+}
+via1 [gate xm46 0] [pad xm46 top] 1
+rect m2 [expr {[gate xm46 0] - 0.16}] [expr {[pad xm46 top] - 0.13}] [expr {[strip xm46 1] + 0.13}] [expr {[pad xm46 top] + 0.13}]
+vwire m2 [strip xm46 1] [level xm46 0.5] [pad xm46 top] 0.26
+set y_vbc [pad xm47 bottom]
+via1 [gate xm47 0] $y_vbc 1
+hwire m2 $y_vbc -$port_x [gate xm47 0]
+via2 -$port_x $y_vbc
+via2 -$port_x [pad xm3 bottom]
+vwire m3 -$port_x $y_vbc [pad xm3 bottom]
+feed [ring xm47 left] [level xm47 0.5] -$col_vss
+feed [ring xm46 right] [level xm46 0.5] $col_vdd
+rect nwell [expr {[ring xm46 left] - 0.265}] [expr {[ring xm46 bottom] - 0.265}] [expr {[ring xm46 right] + 0.265}] [expr {[ring xm46 top] + 0.265}]
+set y_bottom [expr {[ring xm46 bottom] - 0.6}]
 
 # supply columns on both sides, so that both preamplifier outputs have vss beside them
 set y_roof 0.4

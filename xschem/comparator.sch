@@ -192,15 +192,15 @@ C {devices/lab_pin.sym} 120 1370 0 0 {name=l129 sig_type=std_logic lab=ref}
 C {devices/lab_pin.sym} 80 1400 0 0 {name=l130 sig_type=std_logic lab=pass}
 C {devices/lab_pin.sym} 120 1400 0 0 {name=l131 sig_type=std_logic lab=vdd}
 T {ref switch at 1.15 V, a pmos alone} 170 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 1000 0 0 {name=M32 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 1000 0 0 {name=M32 L=0.35 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 1030 0 0 {name=l132 sig_type=std_logic lab=latch_in_n}
-C {devices/lab_pin.sym} 1020 970 0 0 {name=l133 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1020 970 0 0 {name=l133 sig_type=std_logic lab=latch_ref}
 C {devices/lab_pin.sym} 980 1000 0 0 {name=l134 sig_type=std_logic lab=az_b}
 C {devices/lab_pin.sym} 1020 1000 0 0 {name=l135 sig_type=std_logic lab=vdd}
-T {latch-input switches at vdd; L 0.5 because an overdriven preamplifier lifts the latch inputs 0.3 V over vdd between az and the decision, and at L 0.15 the switches then leaked 25 mV of the stored level at ff_hot} 1070 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 1000 0 0 {name=M33 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {latch-input switches, latch_ref to vdd; lvt at 1/0.35 because at ss_cold their sources sit 0.7 V below the n-well, where a standard device hardly conducts} 1070 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1000 0 0 {name=M33 L=0.35 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 1030 0 0 {name=l136 sig_type=std_logic lab=latch_in_p}
-C {devices/lab_pin.sym} 1420 970 0 0 {name=l137 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1420 970 0 0 {name=l137 sig_type=std_logic lab=latch_ref}
 C {devices/lab_pin.sym} 1380 1000 0 0 {name=l138 sig_type=std_logic lab=az_b}
 C {devices/lab_pin.sym} 1420 1000 0 0 {name=l139 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1200 0 0 {name=C1 model=cap_mim_m3_1 W=9 L=10.5 MF=1 spiceprefix=X}
@@ -273,3 +273,15 @@ C {devices/lab_pin.sym} 1420 1470 0 0 {name=l205 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1420 1530 0 0 {name=l206 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1380 1500 0 0 {name=l207 sig_type=std_logic lab=pre_p}
 C {devices/lab_pin.sym} 1420 1500 0 0 {name=l208 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 1700 0 0 {name=M46 L=1 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1020 1730 0 0 {name=l209 sig_type=std_logic lab=latch_ref}
+C {devices/lab_pin.sym} 1020 1670 0 0 {name=l210 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 980 1700 0 0 {name=l211 sig_type=std_logic lab=latch_ref}
+C {devices/lab_pin.sym} 1020 1700 0 0 {name=l212 sig_type=std_logic lab=vdd}
+T {latch reset level, one diode for both inputs so that its noise and drift are common mode; its drop of 0.41 V at ff_hot to 0.71 V at ss_cold exceeds the preamplifier's swing above its reset level, so that an overdriven preamplifier lifts no latch input over vdd} 1070 1680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1900 0 0 {name=M47 L=2 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 1870 0 0 {name=l213 sig_type=std_logic lab=latch_ref}
+C {devices/lab_pin.sym} 1020 1930 0 0 {name=l214 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 980 1900 0 0 {name=l215 sig_type=std_logic lab=vbc}
+C {devices/lab_pin.sym} 1020 1900 0 0 {name=l216 sig_type=std_logic lab=vss}
+T {1.4 uA from vbc} 1070 1880 0 0 0.2 0.2 {}
