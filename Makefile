@@ -34,7 +34,7 @@ build/gds/%.gds: layout/%.tcl
 
 # pictures of the layouts for the documents, drawn by KLayout, whose scripts are Python
 picture_size_csa := 640 500
-picture_size_comparator := 200 780
+picture_size_comparator := 200 940
 
 pictures: $(drawn:%=doc/%_layout.png)
 
@@ -97,8 +97,8 @@ plots: all
 # bits against the ideal line, with the model's nominal parameters
 model-records:
 	@mkdir -p build/model
-	iverilog -g2012 -o build/model/records.vvp bench/model/records.sv model/column_model.sv rtl/column_control.sv
-	vvp -n build/model/records.vvp | tee build/model/records.log
+	tclsh bench/model_records.tcl > build/model/records.log
+	@cat build/model/records.log
 
 clean:
 	rm -rf build

@@ -143,6 +143,39 @@ The model bench (``bench/model.tcl``) takes the model's parameters at each corne
 
 The first synapse run gave 10.44 fC a count at tt, 2.9 % more than its 20.30 fF of MIM and strap, which would have put the model's count 8 about 14 mV below the column. The charge came from a measure that integrated the source's current over its saved points, which sample the plate's sub-nanosecond edge too coarsely. The current is now integrated on a 1 pF capacitor by a current-controlled source, which gives 10.15 fC. The model also had one pedestal for both ranges, but at zero counts the csa run's output sits 0.005 mV above 1.15 V in the fine range and 0.91 mV below it in the wide range at tt, as the column's does, so the model gained a wide-range pedestal. At ss_cold the wide outputs then read 1.28 mV below the model, because the csa run's first wide vector follows a full-scale fine cycle and its pedestal held the 0.60 mV previous-cycle shift that the model adds again. That share is now taken out of the wide pedestal, and the largest difference is 0.34, 0.78, 0.29 and 0.32 mV at tt, ss_cold, ff_hot and ff_hot_lowvdd (``signoff sim signoff/assaycolumn.toml model``), in the wide range at every corner.
 
+Reset level stored by the comparator
+------------------------------------
+
+The comparator stores the reset level. While ``rst`` is high it samples ``out`` against ``vsum_ref`` together with its own offset, and at the decision it fires when ``out`` has fallen from the stored level by more than ``vsum_ref`` less ``vthresh``. The csa's offset at ``out`` during the reset and the comparator's offset then cancel. The injection of the reset gate as it opens comes after the sample and is not cancelled. The model's one pedestal a range held both parts, so it could not say what the storing comparator sees. It now has ``reset_level_mv``, ``out`` less the reference while ``rst`` is high, and the fine and wide pedestals and the held step are the steps of ``out`` from that level. Its comparator follows ``out`` while ``rst`` is high, held resets included, freezes the level as ``rst`` falls and decides on ``out`` less the stored level against ``vthresh`` less the reference. ``offset_mv`` is now the residue left after the store.
+
+The csa block run reads ``out`` 145 ns into each of its seven resets. The level is their mean, and each step is taken from it. The seven levels of a run span 0.03 mV at tt and 0.07 mV at ss_cold. At tt the csa sits 0.95 mV below the reference in the reset and steps up by 0.96 mV as reset opens, so the output at zero counts lies within 0.01 mV of 1.15 V, as the single pedestal had found. The stored level removes the first part and leaves the comparator with the second.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+     - ff_hot_lowvdd
+   * - reset level (mV)
+     - -0.95
+     - -1.73
+     - +0.24
+     - +0.22
+   * - fine pedestal (mV)
+     - +0.96
+     - +0.82
+     - +1.08
+     - +0.29
+   * - wide pedestal (mV)
+     - +0.03
+     - -0.34
+     - +0.07
+     - -0.07
+
+The model's outputs are unchanged by the split. Against the column it reads 0.36, 0.78, 0.29 and 0.31 mV at tt, ss_cold, ff_hot and ff_hot_lowvdd (``signoff sim signoff/assaycolumn.toml model``, 163 CPU-seconds for the four corners). The column deck also reads ``out`` in each reset, and ``out`` less that level, which the new comparator decides on, agrees with the model within 0.35, 0.75, 0.28 and 0.31 mV. The column still has the present comparator, so these figures cover the csa and not the store itself.
+
 Crossings
 ---------
 
@@ -245,3 +278,22 @@ Logic bench in Icarus
 ---------------------
 
 Three faults of the first logic bench came from the simulator and the bench, not from the logic. Icarus 13 returned 13 for ``$countones`` of 0xff & 0x0f, so the model counts the set bits one by one. An unknown ``wide`` at time 0 turned a conditional between two reals into 0/0, and the NaN stayed in the model's residue term, so the model now chooses the range with an if and an else. An ``rst_n`` given its value where it is declared makes no falling edge, so the flip-flops of the RTL stayed unknown; the bench now drives every input at time 0. The first reset test was also too weak, because its running case had been cleared by the phases before ``rst_n`` came. It now asserts ``rst_n`` while ``act`` and ``act_valid`` are still unknown, and releases it in each phase and gap.
+
+Stored offset back at the decision
+----------------------------------
+
+With output offset storage alone the comparator's offset sigma was still about 1 mV at tt, as large as before the change. When ``clk`` rises, the StrongARM input devices turn on and pull their floating gates down by about 0.3 V, and through the storage capacitors the preamplifier outputs fell from 1.44 V to 1.14 V, onto the cascode sources. The preamplifier gain halved during the first nanosecond of the decision, so half the stored offset came back. A 10/1.8 um gate capacitor on each preamplifier output, drawn beside the cascodes, keeps the outputs inside the cascode headroom. 0.2 pF did as well as 0.8 pF. The offset, the absolute mean plus 3 sigma of 20 samples on the schematic, is now 1.11, 1.00, 1.39 and 1.39 mV at 0.65 V at tt, ss_cold, ff_hot and ff_hot_lowvdd (``offset``). What remains is the latch's own offset over the preamplifier gain. With its inputs reset to vdd the StrongARM alone has a sigma of about 3 mV, shared about equally by the input and the cross-coupled NMOS pairs, and storage cannot cancel it.
+
+Latch inputs above the supply
+-----------------------------
+
+For 20 ns after az falls, ``gate_n`` already sits at ``vthresh`` while ``out`` still sits at its reset level, so the preamplifier is overdriven whenever the threshold lies far from ``vsum_ref``. When ``out`` never reaches the threshold, as at count 0 against the full-scale threshold, it stays overdriven for the whole integrate phase. The high preamplifier output then rises to vdd by the drop across its load at the reset level, and its latch input rises by as much. With the latch inputs reset to vdd they rose 393, 438, 349 and 346 mV above vdd at tt, ss_cold, ff_hot and ff_hot_lowvdd on the schematic. That overstressed the gates of the StrongARM input devices and forward-biased the junctions of the reset switches.
+
+The latch inputs are now reset to ``latch_ref``, the drain of a diode-connected pfet_01v8_lvt of 2/1 um carrying 1.4 uA, which an nfet_01v8 of 0.5/2 um mirrors from ``vbc``. Both inputs share it, so its noise and drift are common mode. Its drop below vdd is 0.58 V at tt, 0.71 V at ss_cold and 0.41 V at ff_hot, larger at every corner than the preamplifier's swing above its reset level. A standard pfet would drop about 1.1 V at this current. At ss_cold the sources of the reset switches sit 0.7 V below their n-well, where the former 0.42/0.5 um standard devices barely conducted, so the switches are now pfet_01v8_lvt of 1/0.35 um, 21 kOhm at ss_cold. The level and its current source are drawn in a row of their own below the switch timing, which brings the comparator to 28.5 x 139.3 um (3970 um2).
+
+The highest latch input over a run that overdrives the preamplifier 0.58 V each way for a whole integrate phase is now 181, 124, 85 and 88 mV below vdd on the extraction at the four corners (``comparator.latch_over_vdd_mv``). At a common mode 0.4 to 0.7 V lower the StrongARM decides 2 mV in 3.7 to 4.3 ns after ``clk`` on the schematic at tt, ss_cold and ff_hot_lowvdd, against 3.9 to 4.9 ns before, and its own offset falls. On the extraction the offset, the absolute mean plus 3 sigma of 20 samples, is 0.85, 0.73, 1.36 and 1.31 mV at 0.65 V and 0.70, 0.55, 1.01 and 0.95 mV at 1.15 V, against 1.19, 0.99, 1.69 and 1.61 mV at 0.65 V before (``offset``). The supply current rises by 1.3 to 1.6 uA, to 22.3 uA at tt and 23.6 uA at ff_hot.
+
+Offset of the drawn comparator
+------------------------------
+
+On the first extraction the nominal offset was 0.57 mV at 0.65 V and 0.33 mV at 1.15 V at tt, against 0.02 mV on the schematic. ``gate_n`` ran on metal4 down the right edge, 4.7 um from the metal4 of ``latch_in_p`` over 43 um, and 0.71 fF between them moved the floating input when ``gate_n`` stepped from ``ref`` to ``inn``. ``gate_n`` now runs on metal3 beyond the supply columns, which leave 0.10 fF, and the nominal offset is 0.41 and 0.29 mV. The rest comes from the StrongARM as drawn: with the extraction's capacitors inside the latch removed, the offset falls to 0.02 mV at 1.15 V. On the extraction the absolute mean plus 3 sigma of 20 samples is 1.19, 0.99, 1.69 and 1.61 mV at 0.65 V at the four corners.
