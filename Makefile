@@ -78,7 +78,7 @@ crossings: all
 	signoff sim crossings/crossings.toml $(crossing_benches) --corner $(crossing_corners) --samples 0 --out build/signoff/crossings
 
 mismatch: all
-	signoff sim signoff/assaycolumn.toml threshold --corner ff_hot_lowvdd --samples 200 --out build/signoff/mismatch
+	signoff sim signoff/assaycolumn.toml threshold --corner ff_hot --samples 200 --out build/signoff/mismatch
 
 # outside CI: the threshold error split by source, from the threshold search's own
 # figures with 8 seeds and the csa's offset in reset with 20 seeds, at ff_hot

@@ -279,6 +279,61 @@ Logic bench in Icarus
 
 Three faults of the first logic bench came from the simulator and the bench, not from the logic. Icarus 13 returned 13 for ``$countones`` of 0xff & 0x0f, so the model counts the set bits one by one. An unknown ``wide`` at time 0 turned a conditional between two reals into 0/0, and the NaN stayed in the model's residue term, so the model now chooses the range with an if and an else. An ``rst_n`` given its value where it is declared makes no falling edge, so the flip-flops of the RTL stayed unknown; the bench now drives every input at time 0. The first reset test was also too weak, because its running case had been cleared by the phases before ``rst_n`` came. It now asserts ``rst_n`` while ``act`` and ``act_valid`` are still unknown, and releases it in each phase and gap.
 
+Time of a column cycle
+----------------------
+
+The threshold search took 35 to 43 column cycles a sample, about 2.1 s of one core a cycle, and 99 of CI's 135 CPU-minutes. The fine bench at tt (19 cycles, 35.7 CPU-s with the extracted csa and comparator) was run again with one part of the column replaced at a time, outside the project, to see where a cycle's time goes. Without the control logic, its outputs tied to the phases through resistors, it took 9.2 CPU-s. With the comparator replaced by 150 fF it took 22.5 CPU-s, with the synapse switches replaced by a behavioural plate 29.0 CPU-s, and with the 56 unused rows as one capacitor 35.9 CPU-s. With the csa and comparator schematics in place of their extractions it took 28.9 CPU-s. ngspice's own count (``rusage``) gave 5748 time points and 25808 Newton iterations for the whole column against 5168 and 18296 without the logic, and 0.68 ms against 0.28 ms of device evaluation an iteration. The time follows the number of transistors evaluated at every iteration: the logic's 21 kit cells hold about 330 of the column's 610, the synapses 96, the extracted comparator 90 (its fingers extract as separate devices, 44 of them in the preamplifier pair) and the extracted csa 76. The storing comparator extracts to 107 transistors. The bitline's capacitors cost nothing measurable.
+
+The logic stays at transistor level, as the kit cells that drive the switches in the product. Two of its cells were duplicates that Yosys had not merged, and ``opt_merge -share_all`` now removes them (19 cells). ngspice's device bypass cut the cycle by 40 % but moved every output by 0.2 to 0.5 mV, and a 25 ns largest step saved 10 % and moved outputs by up to 83 uV, so neither is used. The cut is in the number of cycles, because the threshold search holds about three quarters of the column cycles that CI simulates (next note).
+
+Threshold search in 17 cycles
+-----------------------------
+
+The comparator decides on vthresh against the level it sees at the decision, so each trip is that level plus the comparator's offset, which bisection must find. The search now runs the lead-in and one fine pair at the ideal thresholds, reads the level each cycle of the pair leaves at the comparator, and bisects each fine trip within a bracket around it, narrowed by the pair's own decisions. The comparator's offset, the fine trip less the level it saw, holds in the wide range, whose levels lie within a few millivolts of the fine ones. Each wide group then decides its fourth vector once, at the offset above a level extrapolated by a parabola from the group's first three vectors. That decision must agree with the fine bracket of the offset, and narrows it where it falls inside, so the wide trip is confirmed, not assumed. A decision that contradicts the bracket sends the search back to bisecting the wide trips as before (``wide_fallback``). With a 2 mV bracket either side, a sample took 17 to 27 cycles (19.5 on average over 8 seeds at ff_hot) against 35 to 43 before, and the nominal trips at tt moved by 0.11 to 0.20 mV, within the 0.5 mV resolution. After the comparator stored its offset (next notes) the bracket is 1 mV either side, and a sign-off run at commit c5e886f, with the comparator still as its schematic, averaged 16.3 to 16.9 cycles a sample at the four corners (row ``threshold_cycles``, at most 24). Each run writes its cycles, thresholds, levels and decisions to ``cycles.txt`` in its folder.
+
+Running the first pair at the lead-in's level instead, so that its decisions would fall near the middle of the brackets, raised the average to 18.25 cycles over 8 seeds at ff_hot. The first cycles after the lead-in leave ``out`` 0.1 to 0.15 mV from where the later cycles leave it, so a decision taken that close to the trip was contradicted later and the bracket moved. The pair stays at the ideal thresholds, which mostly lie outside the brackets.
+
+Faults on short benches
+-----------------------
+
+The two synapse faults were caught by the fine bench at four corners, about 5.5 CPU-minutes each. The new ``charge`` bench steps one synapse and one feedback unit by the same 0.5 V and divides the synapse's charge by that of eight units, so it reads 62.5 mV at every corner. Swapped plates read -62.5 mV and a synapse capacitor 4.01 um long about 82 mV, both outside ``synapse_step`` (62.25 to 62.75 mV), in under a CPU-second a corner.
+
+Threshold error by source
+-------------------------
+
+The threshold search prints, for every sample, the output before each fine decision, the output at the end of the reset before it, the comparator's offset (each trip less the level the comparator saw) and the wide outputs, so the error of a sample splits into its sources within the same run. ``make split`` runs it with 8 seeds at ff_hot, and the csa's offset in a DC reset with 20 seeds on its schematic (``studies/split.toml``). On the column before the comparator stored its offset (commit b855057, extracted csa and comparator), the split at ff_hot was:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Mean (mV)
+     - Sigma (mV)
+   * - csa at ``out`` during the reset, less 1.15 V
+     - -0.13
+     - 2.11
+   * - comparator offset at 0.65 V and at 1.15 V
+     - -0.50, -0.42
+     - 1.17, 1.18
+   * - step as reset opens, zero counts and full scale
+     - +1.24, +1.45
+     - 0.23, 0.24
+   * - full-scale step less its ideal 0.5 V (capacitor ratio and gain)
+     - +0.20
+     - 0.15
+   * - wide outputs less the reset level, four vectors of 8 and of 0 counts
+     - +2.23, +0.64
+     - 0.44, 0.28
+
+The two offsets are uncorrelated (0.05) and add to the 2.42 mV sigma of the fine error. The comparator's offsets at the two levels move together (correlation 0.996). Of the csa's 1.57 mV sigma in the DC reset on its schematic, a least-squares fit on each matched pair's threshold difference gives the folding sources 1.16 mV, the input pair 0.73 mV and the mirror sinks 0.41 mV, with 0.56 mV left to the other devices and to mobility mismatch. The first cycle's out error and the comparator's offset therefore held 2.4 of the 2.42 mV sigma, and both sit on the levels that the comparator sees during the reset.
+
+Offset stored in the comparator
+-------------------------------
+
+The split above left one lever. During the reset the csa holds ``out`` at ``vsum_ref`` plus its own offset, in a cleared and in a held reset alike, and the comparator's offset is a property of the comparator alone, so a comparator that samples both while the csa is reset and then compares the change of ``out`` with ``vthresh`` less ``vsum_ref`` cancels the two shares that carried 2.4 of the 2.42 mV sigma. The input pair's area stays where capacitive matching puts it. The comparator now stores its preamplifier's output on two 0.2 pF MIM capacitors in front of the StrongARM while the csa's ``rst`` is high (its new pins ``ref`` and ``az``, which the column joins to ``vsum_ref`` and ``rst``). During that time the pair's inverting gate is switched from ``inn`` to ``ref``. No new phase is needed, and the three phases, the pins and the meaning of ``vthresh`` are unchanged. Every reset is sampled, the held resets of the wide range included, so the stored level never has to last longer than one cycle. The switch from ``inn`` to the pair passes 0.60 to 1.20 V and is an lvt transmission gate of 11.5 kOhm at worst, at ss_cold (row ``comparator_inn_switch``). The sample ends as reset opens, so the reset gate's injection and the bitline noise frozen at that moment are not cancelled.
+
+With 8 seeds at ff_hot on the comparator's schematic (``signoff sim signoff/assaycolumn.toml threshold --corner ff_hot --samples 8``), the sigma of the four threshold errors fell from 2.36 to 2.43 mV to 0.30 to 0.36 mV, and the comparator's residual offset is 0.37 to 0.43 mV sigma. The threshold search now predicts each trip from ``vsum_ref`` plus the change of ``out`` since the end of the reset, and its fine bracket is 1 mV either side.
+
 Stored offset back at the decision
 ----------------------------------
 
@@ -297,3 +352,13 @@ Offset of the drawn comparator
 ------------------------------
 
 On the first extraction the nominal offset was 0.57 mV at 0.65 V and 0.33 mV at 1.15 V at tt, against 0.02 mV on the schematic. ``gate_n`` ran on metal4 down the right edge, 4.7 um from the metal4 of ``latch_in_p`` over 43 um, and 0.71 fF between them moved the floating input when ``gate_n`` stepped from ``ref`` to ``inn``. ``gate_n`` now runs on metal3 beyond the supply columns, which leave 0.10 fF, and the nominal offset is 0.41 and 0.29 mV. The rest comes from the StrongARM as drawn: with the extraction's capacitors inside the latch removed, the offset falls to 0.02 mV at 1.15 V. On the extraction the absolute mean plus 3 sigma of 20 samples is 1.19, 0.99, 1.69 and 1.61 mV at 0.65 V at the four corners.
+
+Reset dummy for the stored level
+--------------------------------
+
+Before the store, the step as reset opens (+1.0 mV at tt and +1.24 mV at ff_hot at zero counts) nearly cancelled the csa's systematic level in the reset (-0.95 and -0.13 mV). With the level stored, the step alone reached the threshold error: +1.30 mV (fine, zero counts) and +1.98 mV (wide, full scale) at tt. The reset gate's half-size dummy moves the step by about 4 mV a micrometre. At 2.75 um instead of 3 um the errors at the four corners lay within -1.56 and +1.02 mV, but each held reset then stepped -0.38 mV at ff_hot_lowvdd, outside ``held_reset_step``. At 2.85 um, drawn in ``layout/csa.tcl`` as well, the held steps are 0.00, 0.01, -0.04 and -0.23 mV at tt, ss_cold, ff_hot and ff_hot_lowvdd, and the nominal threshold errors lie within -1.04 and +1.41 mV.
+
+Decision noise with the stored level
+------------------------------------
+
+The stored reset level carries the bitline noise frozen as reset opens, once at ``out`` during the sample and once, times -(Cdet + Cgs)/Cf, in the integrated output, so the noise bench now scales the reset share by (Cdet + Cgs + Cf)/Cf, counts the comparator's noise twice and adds the kT/C of both storage capacitors over the preamplifier's gain. The estimate rose from 1.09 to 1.32 mV to 1.18 to 1.42 mV at 85 C, under the 1.5 mV limit. At ff_hot (1.416 mV) and ff_hot_lowvdd (1.408 mV) it misses the project's 1.40 mV target row by 1 %. The reset share is 1.24 mV of it there, and as the note on reset noise found, it does not follow the reset bandwidth, so a lower figure needs less gm in the folding sources and sinks at the same current. That change is not made here.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. Each finding below came with a failing case estimated from the kit's model cards, and the plan was changed before any circuit was drawn. A second reading of the plan added R11 to R13. A review of the first cut, with runs at the crossings of the supply, temperature and passive ranges, added R14 to R23. The last column names the run that covers each case in the column, as listed in ``signoff/assaycolumn.toml`` or, where that run is not built yet, in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. Each finding below came with a failing case estimated from the kit's model cards, and the plan was changed before any circuit was drawn. A second reading of the plan added R11 to R13. A review of the first cut, with runs at the crossings of the supply, temperature and passive ranges, added R14 to R23, and a review of the drawn core, with a clean-clone CI run and held-out column cases, added R24 to R30. The last column names the run that covers each case in the column, as listed in ``signoff/assaycolumn.toml`` or, where that run is not built yet, in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -127,3 +127,38 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - breaks a fault check
      - Circuit faults are planted in the synapse, which stays schematic.
      - ``[[fault]]`` entries in ``signoff/assaycolumn.toml``
+   * - R24
+     - CI took 208 CPU-minutes on one machine and 139 on another, 152 of the 208 in the threshold search at 35 to 43 cycles a sample, against a budget of 100 CPU-minutes for a 2-core machine 1.5 times slower.
+     - breaks CI
+     - A recorded split of a column cycle's time (the logic's kit cells take most of it). The fine trips are bracketed within 1 mV of the level the first fine pair shows the comparator, and one wide pass confirms each predicted wide trip, so a sample takes about 17 cycles. The synapse faults run a charge bench of under a second a corner instead of the fine bench.
+     - the CI log (``check time``); ``threshold`` (row ``threshold_cycles``, at most 24 on average at each corner)
+   * - R25
+     - The comparator offset rows had gone from three corners to ff_hot alone.
+     - hides a failing row
+     - The offset rows run at the four corners with 20 samples, from a bench of its own.
+     - ``offset`` (rows ``comparator_offset_065`` and ``comparator_offset_115``)
+   * - R26
+     - The 6 mV stretch rows missed at ff_hot and ff_hot_lowvdd and in the wide range at tt (worst 8.13 mV), with one offset at ``out`` common to every count and the comparator's offset behind it.
+     - costs margin
+     - A split of the error by source, then a comparator that stores its own offset and the csa's level at ``out`` while the csa is reset, and compares the change of ``out`` since then with vthresh less vsum_ref. The reset dummy was resized for the pedestal that the store leaves.
+     - ``threshold`` (stretch rows at four corners); ``make mismatch``
+   * - R27
+     - A switch that moves a comparator input between vsum_ref and vthresh passes 0.60 to 1.20 V, through the window where a standard transmission gate has no channel at ss_cold.
+     - breaks decisions at ss_cold
+     - The switch from ``inn`` to the pair is an lvt transmission gate. The switch to vsum_ref works at 1.15 V and the latch-input switches at vdd.
+     - ``comparator`` (row ``comparator_inn_switch``, 0.60 to 1.20 V in 0.05 V steps, every corner); ``fine`` and ``sweep``
+   * - R28
+     - A stored reset level carries the same frozen bitline noise as the integrated output, so a bench without the correlation reads low.
+     - hides a failing row
+     - The reset share is scaled by (Cdet + Cgs + Cf)/Cf, the comparator's noise counts twice and the storage capacitors' kT/C is added.
+     - ``noise`` (rows ``decision_noise`` and ``decision_noise_margin``); ``tests/noise_figures.test``
+   * - R29
+     - Once the bias and the bitline are drawn, no analog block stays schematic, and the synapse faults (patches to the synapse schematic) would reach no column bench and only break LVS.
+     - breaks a fault check
+     - Every circuit fault patches the schematic and the Magic script together and aims at a short bench. The bias and bitline are not drawn yet, so the synapse faults still patch the schematic, now caught by the ``charge`` bench.
+     - not built: the bias and bitline layouts
+   * - R30
+     - The routed logic holds 49 cells with its clock tree and hold buffers, against the Yosys netlist's 21, so LVS against the Yosys netlist cannot match.
+     - breaks a check
+     - LVS of the routed GDS against a kit-cell netlist of the routed netlist, in an analog configuration of its own.
+     - not built: the routed logic's DRC and LVS

@@ -45,7 +45,9 @@ foreach corner $corners {
 
 # threshold errors of the 200-sample record
 set errors {}
+set record_corner {}
 foreach log [lsort [glob -nocomplain [file join $runs mismatch spec threshold * command.log]]] {
+    regexp {^(.*)_sample_\d+$} [file tail [file dirname $log]] -> record_corner
     set values {}
     foreach line [lines_of $log] {
         if {[regexp {^(fine_error_mv|wide_error_mv) = (\S+)$} $line -> name value]} {
@@ -91,7 +93,7 @@ append plot "unset multiplot\n"
 # threshold error distribution
 append plot "set output '[file join $root doc threshold_record.png]'\n"
 append plot "set key top right\nset xlabel 'threshold error (mV)'\nset ylabel 'samples'\n"
-append plot "set title '$samples fixed seeds at ff_hot_lowvdd, full scale'\n"
+append plot "set title '$samples fixed seeds at $record_corner, full scale'\n"
 append plot "bin(x) = 0.5*floor(x/0.5) + 0.25\nset boxwidth 0.22\nset style fill solid 0.6\n"
 append plot "plot '[file join $data threshold_errors.txt]' using (bin(\$1) - 0.12):(1) smooth frequency with boxes title 'fine', "
 append plot "'' using (bin(\$2) + 0.12):(1) smooth frequency with boxes title 'wide'\n"

@@ -82,10 +82,11 @@ The whole `.ci/run` took 18 min 13 s on 8 cores and 135 CPU-minutes (user plus s
     make check      # the Tcl tests, then signoff on every configuration, then signoff/pending
     make crossings  # outside CI: the shortest bench of each block at the crossings of the ranges
     make flow       # column_control through the stock OpenROAD flow in build/flow: violations and slack
-    make mismatch   # outside CI: the threshold search with 200 fixed seeds at ff_hot_lowvdd
+    make mismatch   # outside CI: the threshold search with 200 fixed seeds at ff_hot
+    make split      # outside CI: the threshold error split by source, 8 seeds at ff_hot, and the csa's offset in reset
     make model-records  # outside CI: the model's fine output for all 65536 input and weight patterns, nominal parameters
     make pictures   # the layout pictures in doc/, drawn by KLayout
-    make plots      # outside CI: the datasheet's curves in doc/, from the benches and the record of make mismatch (gnuplot)
+    make plots      # outside CI: the datasheet's curves in doc/, from the benches and the record of make mismatch; needs gnuplot, which CI does not install
 
 `make` alone builds the leaf netlists from the xschem schematics, the csa and comparator layouts from their Magic Tcl scripts (GDS in build/gds, never committed), and the control logic from its SystemVerilog (Yosys, then `scripts/write_spice.tcl` writes it as a subcircuit of kit cells). The tools are ngspice, xschem, Magic, Yosys, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts (found through FLOW_HOME), Tcl with tcllib, KLayout for the pictures, gnuplot for the curves, and the sign-off command `signoff`, which the project needs and does not contain. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending` with its reason.
 
@@ -104,4 +105,5 @@ The whole `.ci/run` took 18 min 13 s on 8 cores and 135 CPU-minutes (user plus s
 | tests/ | tcltest cases for the scripts, the Icarus benches of the logic in tests/logic, and the planted faults in tests/faults |
 | signoff/ | the locked limits, the column's configuration, the csa and comparator layout configurations, the schematic review configuration and the pending list |
 | crossings/ | the configuration of the crossings outside the locked corners |
+| studies/ | the configuration of the csa offset study behind make split |
 | doc/ | datasheet, design review table, design notes, the datasheet's curves and the layout pictures |
