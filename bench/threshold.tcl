@@ -195,15 +195,8 @@ if {[catch {
     set lows {}
     set highs {}
     foreach level $::fine_seen ideal $ideals decision $first {
-        set low [expr {$level - $margin}]
-        set high [expr {$level + $margin}]
-        if {$ideal > $low && $ideal < $high} {
-            if {$decision} {
-                set high $ideal
-            } else {
-                set low $ideal
-            }
-        }
+        lassign [bisect::narrowed [expr {$level - $margin}] [expr {$level + $margin}] \
+            $ideal $decision $resolution high] low high
         lappend lows $low
         lappend highs $high
     }

@@ -243,3 +243,27 @@ proc bisect::extrapolate {first second third} {
     }
     expr {$first - 3.0 * $second + 3.0 * $third}
 }
+
+# A bracket low to high narrowed by a decision already taken at threshold,
+# where that lies inside it. The side that the decision leaves is kept at
+# least one resolution wide, so that a decision taken just inside an end
+# leaves a bracket that bisection and its moves can still work with.
+proc bisect::narrowed {low high threshold decision resolution sense} {
+    set bounds [lindex [bisect::brackets [list $low] [list $high] $resolution $sense] 0]
+    lassign $bounds low high
+    if {![string is double -strict $threshold]} {
+        error "not a number: $threshold"
+    }
+    if {$decision ni {0 1}} {
+        error "decision is not 0 or 1: $decision"
+    }
+    if {$threshold <= $low || $threshold >= $high} {
+        return [list $low $high]
+    }
+    set above [expr {$decision == ($sense eq "high" ? 1 : 0)}]
+    if {$above} {
+        list [expr {min($low, $threshold - $resolution)}] $threshold
+    } else {
+        list $threshold [expr {max($high, $threshold + $resolution)}]
+    }
+}

@@ -199,4 +199,31 @@ test bisect-extrapolate-garbled {a missing level fails} -body {
     bisect::extrapolate 1.0 {} 0.79
 } -returnCodes error -match glob -result {*not a number*}
 
+test bisect-narrowed-inside {a decision inside the bracket moves the end on its side} -body {
+    list [bisect::narrowed 0.649 0.651 0.65 1 0.0005 high] [bisect::narrowed 0.649 0.651 0.65 0 0.0005 high]
+} -result {{0.649 0.65} {0.65 0.651}}
+
+test bisect-narrowed-outside {a decision outside the bracket leaves it as it is} -body {
+    list [bisect::narrowed 0.649 0.651 0.655 1 0.0005 high] [bisect::narrowed 0.649 0.651 0.640 0 0.0005 high]
+} -result {{0.649 0.651} {0.649 0.651}}
+
+test bisect-narrowed-near-end {a decision just inside an end keeps one resolution} -body {
+    lassign [bisect::narrowed 0.649995 0.651995 0.650000 1 0.0005 high] low high
+    list [near $low 0.6495 1e-12] [near $high 0.650 1e-12]
+} -result {1 1}
+
+test bisect-narrowed-near-end-low {the same at the other end, stays low} -body {
+    lassign [bisect::narrowed 0.648 0.65002 0.650000 0 0.0005 high] low high
+    list [near $low 0.650 1e-12] [near $high 0.6505 1e-12]
+} -result {1 1}
+
+test bisect-narrowed-inverted {sense low swaps the sides} -body {
+    bisect::narrowed 0.649 0.651 0.65 1 0.0005 low
+} -result {0.65 0.651}
+
+test bisect-narrowed-garbled {garbled inputs fail} -body {
+    list [catch {bisect::narrowed 0.649 0.651 x 1 0.0005 high}] [catch {bisect::narrowed 0.649 0.651 0.65 3 0.0005 high}] \
+        [catch {bisect::narrowed 0.649 0.649 0.65 1 0.0005 high}]
+} -result {1 1 1}
+
 cleanupTests
