@@ -344,9 +344,11 @@ Latch inputs above the supply
 
 For 20 ns after az falls, ``gate_n`` already sits at ``vthresh`` while ``out`` still sits at its reset level, so the preamplifier is overdriven whenever the threshold lies far from ``vsum_ref``. When ``out`` never reaches the threshold, as at count 0 against the full-scale threshold, it stays overdriven for the whole integrate phase. The high preamplifier output then rises to vdd by the drop across its load at the reset level, and its latch input rises by as much. With the latch inputs reset to vdd they rose 393, 438, 349 and 346 mV above vdd at tt, ss_cold, ff_hot and ff_hot_lowvdd on the schematic. That overstressed the gates of the StrongARM input devices and forward-biased the junctions of the reset switches.
 
-The latch inputs are now reset to ``latch_ref``, the drain of a diode-connected pfet_01v8_lvt of 2/1 um carrying 1.4 uA, which an nfet_01v8 of 0.5/2 um mirrors from ``vbc``. Both inputs share it, so its noise and drift are common mode. Its drop below vdd is 0.58 V at tt, 0.71 V at ss_cold and 0.41 V at ff_hot, larger at every corner than the preamplifier's swing above its reset level. A standard pfet would drop about 1.1 V at this current. At ss_cold the sources of the reset switches sit 0.7 V below their n-well, where the former 0.42/0.5 um standard devices barely conducted, so the switches are now pfet_01v8_lvt of 1/0.35 um, 21 kOhm at ss_cold. The level and its current source are drawn in a row of their own below the switch timing, which brings the comparator to 28.5 x 139.3 um (3970 um2).
+The latch inputs are now reset to ``latch_ref``, the drain of a diode-connected pfet_01v8_lvt carrying 1.4 uA, which an nfet_01v8 of 0.5/2 um mirrors from ``vbc``. Both inputs share it, so its noise and drift are common mode. Its drop below vdd is 0.58 V at tt, 0.71 V at ss_cold and 0.41 V at ff_hot, larger at every corner than the preamplifier's swing above its reset level. A standard pfet would drop about 1.1 V at this current. At ss_cold the sources of the reset switches sit 0.7 V below their n-well, where the former 0.42/0.5 um standard devices barely conducted, so the switches are now pfet_01v8_lvt of 1/0.35 um, 21 kOhm at ss_cold. The level and its current source are drawn in a row of their own below the switch timing, which brings the comparator to 28.5 x 139.3 um (3970 um2).
 
 The highest latch input over a run that overdrives the preamplifier 0.58 V each way for a whole integrate phase is now 181, 124, 85 and 88 mV below vdd on the extraction at the four corners (``comparator.latch_over_vdd_mv``). At a common mode 0.4 to 0.7 V lower the StrongARM decides 2 mV in 3.7 to 4.3 ns after ``clk`` on the schematic at tt, ss_cold and ff_hot_lowvdd, against 3.9 to 4.9 ns before, and its own offset falls. On the extraction the offset, the absolute mean plus 3 sigma of 20 samples, is 0.85, 0.73, 1.36 and 1.31 mV at 0.65 V and 0.70, 0.55, 1.01 and 0.95 mV at 1.15 V, against 1.19, 0.99, 1.69 and 1.61 mV at 0.65 V before (``offset``). The supply current rises by 1.3 to 1.6 uA, to 22.3 uA at tt and 23.6 uA at ff_hot.
+
+That diode was 2/1 um. At the crossing of ff, 1.98 V and 85 C with high passives, whose loads give the preamplifier its largest swing, it left one latch input 9 mV above vdd (``make crossings``). At 1/1 um, drawn the same way, the highest latch input is 219, 128, 149 and 152 mV below vdd on the extraction at the four corners and 46 mV below it at that crossing, and the comparator measures 3942 um2.
 
 Offset of the drawn comparator
 ------------------------------

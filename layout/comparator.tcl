@@ -14,7 +14,7 @@ set size(inn_n)     {1 0.15 1}      ;# xm29, nfet_01v8_lvt
 set size(inn_p)     {2 0.35 1}      ;# xm30, pfet_01v8_lvt
 set size(ref)       {1 0.15 1}      ;# xm31
 set size(clamp)     {1 0.35 1}      ;# xm32 xm33, pfet_01v8_lvt
-set size(diode)     {2 1 1}         ;# xm46, pfet_01v8_lvt
+set size(diode)     {1 1 1}         ;# xm46, pfet_01v8_lvt
 set size(sink)      {0.5 2 1}       ;# xm47
 set size(logic_p)   {1 0.15 1}      ;# xm34 xm36 xm38 xm40 xm41
 set size(logic_n)   {0.5 0.15 1}    ;# xm35 xm37 xm39 xm42 xm43

@@ -273,12 +273,12 @@ C {devices/lab_pin.sym} 1420 1470 0 0 {name=l205 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1420 1530 0 0 {name=l206 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1380 1500 0 0 {name=l207 sig_type=std_logic lab=pre_p}
 C {devices/lab_pin.sym} 1420 1500 0 0 {name=l208 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 1700 0 0 {name=M46 L=1 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 1700 0 0 {name=M46 L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 1730 0 0 {name=l209 sig_type=std_logic lab=latch_ref}
 C {devices/lab_pin.sym} 1020 1670 0 0 {name=l210 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 980 1700 0 0 {name=l211 sig_type=std_logic lab=latch_ref}
 C {devices/lab_pin.sym} 1020 1700 0 0 {name=l212 sig_type=std_logic lab=vdd}
-T {latch reset level, one diode for both inputs so that its noise and drift are common mode; its drop of 0.41 V at ff_hot to 0.71 V at ss_cold exceeds the preamplifier's swing above its reset level, so that an overdriven preamplifier lifts no latch input over vdd} 1070 1680 0 0 0.2 0.2 {}
+T {latch reset level, one diode for both inputs so that its noise and drift are common mode; 1 um wide so that its drop exceeds the preamplifier's swing above its reset level even at ff with high passives, and an overdriven preamplifier lifts no latch input over vdd} 1070 1680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 1900 0 0 {name=M47 L=2 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 1870 0 0 {name=l213 sig_type=std_logic lab=latch_ref}
 C {devices/lab_pin.sym} 1020 1930 0 0 {name=l214 sig_type=std_logic lab=vss}
