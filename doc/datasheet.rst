@@ -3,7 +3,7 @@ assaycolumn datasheet
 
 assaycolumn is the charge-integrating neuron at the foot of one column of a SKY130 analog multiply-accumulate tile. Eight charge synapses put 10 fC a count on a 64-row bitline, a folded-cascode charge-sensitive amplifier (csa) turns the summed charge into a voltage step at ``out``, and a clocked comparator compares ``out`` with ``vthresh`` to give the activation bit ``act``. Synapse and feedback capacitors are the same 20 fF MIM unit, so the conversion is set by capacitor ratios and device matching, and the column needs no per-column trim table.
 
-A count is one synapse whose input bit and weight bit are both set. Its plate rises by 0.5 V, and ``out`` falls from 1.15 V by 62.5 mV a count in the fine range (Cf = 160 fF, 8 counts full scale) or by 15.625 mV a count in the wide range (Cf = 640 fF, 32 counts accumulated over four vectors). For a threshold of T counts, ``vthresh`` is set to 1.15 V - T x step, and ``act`` is 1 when ``out`` lies below ``vthresh``.
+A count is one synapse whose input bit and weight bit are both set. Its plate rises by 0.5 V, and ``out`` falls from 1.15 V by 62.5 mV a count in the fine range (Cf = 160 fF, 8 counts full scale) or by 15.625 mV a count in the wide range (Cf = 640 fF, 32 counts accumulated over four vectors). For a threshold of T counts, ``vthresh`` is set to 1.15 V - T x step, and ``act`` is 1 when ``out`` lies below ``vthresh``. The comparator stores ``out`` against ``vsum_ref``, with its own offset, while the csa is reset, and at the decision it compares the fall of ``out`` since then with ``vsum_ref`` - ``vthresh``. The csa's and the comparator's offsets therefore cancel, and neither needs a trim.
 
 Operation
 ---------
@@ -20,7 +20,7 @@ The column runs from three phase clocks at 2 MHz. The control block ``column_con
    * - ``phi_rst``
      - 0 ns
      - 150 ns
-     - the csa is reset and the plates return to ``vplate_lo``; Cf is cleared, or held in wide vectors 1 to 3; the comparator precharges
+     - the csa is reset and the plates return to ``vplate_lo``; Cf is cleared, or held in wide vectors 1 to 3; the comparator precharges and stores ``out`` against ``vsum_ref``
    * - ``phi_int``
      - 170 ns
      - 400 ns
@@ -53,7 +53,7 @@ Pins
    * - ``vsum_ref``
      - input
      - 1.15 V
-     - summing-node reference, and the output level at zero counts
+     - summing-node reference, and the output level at zero counts; the comparator switches its input pair onto it as ``phi_rst`` rises, so the pin must settle that charge well inside the reset
    * - ``vplate_lo``, ``vplate_hi``
      - input
      - 0.10 V, 0.60 V
@@ -61,7 +61,7 @@ Pins
    * - ``vthresh``
      - input
      - 0.6 to 1.2 V
-     - decision threshold; a change must settle before ``phi_rst`` rises, because a 0.5 V step inside the reset leaves up to 0.9 mV on ``out`` at ss_cold
+     - decision threshold; a change must settle before ``phi_rst`` rises, because a 0.5 V step inside the reset leaves up to 0.9 mV on ``out`` at ss_cold. The comparator switches its input pair onto the pin as ``phi_rst`` falls, so each cycle takes up to about 0.1 pC (0.15 pF over at most 0.55 V) from it, which must settle before ``phi_dec`` rises
    * - ``phi_rst``, ``phi_int``, ``phi_dec``
      - input
      - logic
@@ -126,7 +126,7 @@ The shortest bench of each block was also run at ss at 1.62 and 1.98 V and 0 C, 
 Characteristics
 ---------------
 
-Figures are from the clean-clone run of ``.ci/run`` on 2026-12-24 at commit f43e304, where every configuration ended in SIGNOFF PASS, unless the run column names another. Minimum and maximum are taken over the four corners, and the typical value is the one at tt. Extracted means the column with the csa and the comparator simulated from their extracted layouts and the synapses, bitline, bias cell and logic as schematics. Threshold errors are referred to the integrator output and include the comparator. The noise is an estimate from ``.noise``, because ngspice has no periodic noise analysis: the bitline's noise in reset times the charge gain, the output's noise while integrating and the comparator's input noise, added in power.
+Figures are from the clean-clone run of ``.ci/run`` on 2026-12-24 at commit 01dcd15, where every configuration ended in SIGNOFF PASS, unless the run column names another. Minimum and maximum are taken over the four corners, and the typical value is the one at tt. Extracted means the column with the csa and the comparator simulated from their extracted layouts and the synapses, bitline, bias cell and logic as schematics. Threshold errors are referred to the integrator output and include the comparator. The noise is an estimate from ``.noise``, because ngspice has no periodic noise analysis. It adds in power the bitline's noise in reset times (Cdet + Cgate + Cf)/Cf, because the comparator stores the same frozen noise at ``out`` before the csa integrates it, the output's noise while integrating, the comparator's input noise twice (stored and decided) and the kT/C of its two storage capacitors over the preamplifier's gain.
 
 .. list-table::
    :header-rows: 1
@@ -140,39 +140,39 @@ Figures are from the clean-clone run of ``.ci/run`` on 2026-12-24 at commit f43e
      - Run
    * - Threshold error, fine, full scale (\|mean\| plus 3 sigma)
      - 12 mV
-     - 5.59 mV
-     - 5.59 mV
-     - 7.36 mV
+     - 1.54 mV
+     - 2.13 mV
+     - 2.13 mV
      - extracted, 20 samples a corner
      - threshold
    * - Threshold error, wide, full scale
      - 12 mV
-     - 5.51 mV
-     - 6.42 mV
-     - 8.13 mV
+     - 2.03 mV
+     - 2.70 mV
+     - 2.79 mV
      - extracted, 20 samples a corner
      - threshold
    * - Threshold error, fine, zero counts
      - 12 mV
-     - 5.54 mV
-     - 5.54 mV
-     - 6.79 mV
+     - 1.31 mV
+     - 1.43 mV
+     - 2.14 mV
      - extracted, 20 samples a corner
      - threshold
    * - Threshold error, wide, four vectors of zero
      - 12 mV
-     - 5.82 mV
-     - 6.17 mV
-     - 6.75 mV
+     - 1.22 mV
+     - 1.22 mV
+     - 2.51 mV
      - extracted, 20 samples a corner
      - threshold
-   * - Threshold error, 200 samples at ff_hot_lowvdd, fine and wide
+   * - Threshold error, 200 samples at ff_hot, fine and wide
      - 12 mV
      -
      -
-     - 6.21, 6.96 mV
+     - RECORD_FIGURES
      - extracted
-     - make mismatch, commit 496b85f
+     - make mismatch, commit RECORD_COMMIT
    * - Correct fine decisions, counts 0 to 8, half a count either side
      - 18 of 18
      - 18
@@ -191,19 +191,19 @@ Figures are from the clean-clone run of ``.ci/run`` on 2026-12-24 at commit f43e
      - 0.2 count
      - 0.0011
      - 0.0015
-     - 0.0058
+     - 0.0021
      - extracted
      - fine
    * - Wide integral nonlinearity, 0 to 32 counts
      - 0.5 count
-     - 0.035
-     - 0.044
-     - 0.053
+     - 0.018
+     - 0.029
+     - 0.029
      - extracted
      - wide
    * - Fine step a count
      -
-     - 62.42 mV
+     - 62.45 mV
      - 62.47 mV
      - 62.47 mV
      - extracted
@@ -211,15 +211,15 @@ Figures are from the clean-clone run of ``.ci/run`` on 2026-12-24 at commit f43e
    * - Phase margin, wide range, out 0.65 to 1.15 V
      - 55 deg
      - 71.2 deg
-     - 71.9 deg
-     - 73.3 deg
+     - 72.0 deg
+     - 73.4 deg
      - extracted
      - stability
    * - Phase margin, reset
      - 55 deg
-     - 81.4 deg
-     - 84.5 deg
-     - 84.5 deg
+     - 81.1 deg
+     - 84.0 deg
+     - 84.0 deg
      - extracted
      - stability
    * - Bias start-up, settled ratio of the worst branch
@@ -231,23 +231,23 @@ Figures are from the clean-clone run of ``.ci/run`` on 2026-12-24 at commit f43e
      - startup
    * - Noise at the decision, 85 C, estimate from .noise
      - 1.5 mV rms
-     - 1.09 mV
-     - 1.19 mV
-     - 1.32 mV
+     - 1.18 mV
+     - 1.28 mV
+     - 1.41 mV
      - extracted
      - noise
    * - Supply power, 2 MHz, bench sources excluded
      - 0.6 mW
      -
-     - 0.391 mW
+     - 0.394 mW
      -
      - extracted
      - power
    * - Model against the transistors, output before each decision
      - 3 mV
      - 0.29 mV
-     - 0.34 mV
-     - 0.78 mV
+     - 0.29 mV
+     - 0.45 mV
      - model, extracted
      - model
    * - Csa open-loop gain, out 0.62 to 1.17 V
@@ -257,18 +257,32 @@ Figures are from the clean-clone run of ``.ci/run`` on 2026-12-24 at commit f43e
      - 91.7 dB
      - csa schematic
      - csa_op in signoff/review.toml
-   * - Comparator offset, \|mean\| + 3 sigma, at 0.65 V
+   * - Comparator offset after storage, \|mean\| + 3 sigma, at 0.65 V
      -
+     - 0.69 mV
+     - 0.85 mV
+     - 1.31 mV
+     - extracted, 20 samples a corner
+     - offset
+   * - Comparator offset after storage at 1.15 V
      -
-     -
-     - 3.26 mV
-     - extracted, 20 samples at ff_hot
-     - comparator
+     - 0.62 mV
+     - 0.76 mV
+     - 1.15 mV
+     - extracted, 20 samples a corner
+     - offset
    * - Comparator preamplifier gain, worst input level
      -
      - 7.7
      - 9.7
      - 10.9
+     - extracted
+     - comparator
+   * - Comparator supply current
+     -
+     - 21.4 uA
+     - 22.2 uA
+     - 23.6 uA
      - extracted
      - comparator
    * - Logic bench failures, RTL and netlist
@@ -295,14 +309,14 @@ Figures are from the clean-clone run of ``.ci/run`` on 2026-12-24 at commit f43e
    * - Setup, hold slack, slow corner, 5 % derate
      - 0 ns
      -
-     - 3.165, 1.769 ns
+     - 3.205, 1.781 ns
      -
      - routed column_control
      - flow
    * - Setup, hold slack, fast corner, 5 % derate
      - 0 ns
      -
-     - 3.408, 0.504 ns
+     - 3.425, 0.501 ns
      -
      - routed column_control
      - flow
@@ -316,7 +330,7 @@ Output less its ideal line, from the fine and wide benches at the four corners. 
 
 .. image:: threshold_record.png
 
-Threshold error at full scale over the 200 fixed seeds of ``make mismatch`` at ff_hot_lowvdd.
+Threshold error at full scale over the 200 fixed seeds of ``make mismatch`` at ff_hot.
 
 .. image:: loop_gain.png
 
@@ -324,7 +338,7 @@ Loop gain in the wide range at ``out`` = 0.9 V, from the stability bench, with t
 
 .. image:: noise_spectrum.png
 
-Noise densities at ff_hot and 85 C from ``.noise``: the bitline while reset holds it, and ``out`` while the csa integrates. The decision noise adds the first, times the charge gain (Cdet + Cgate)/Cf, to the second and to the comparator's input noise, in power.
+Noise densities at ff_hot and 85 C from ``.noise``: the bitline while reset holds it, and ``out`` while the csa integrates. The decision noise adds the first, times (Cdet + Cgate + Cf)/Cf, to the second, to the comparator's input noise counted twice and to the storage capacitors' kT/C, in power.
 
 Layout
 ------
@@ -338,9 +352,9 @@ Layout
    * - csa, with its switches and 32 feedback units
      - 140.6 x 113.6 um
      - 15968 um2
-   * - comparator
-     - 28.1 x 110.0 um
-     - 3092 um2
+   * - comparator, with its offset storage
+     - 28.5 x 138.3 um
+     - 3942 um2
    * - column_control, stock OpenROAD flow
      - 45 x 45 um die
      - 2025 um2

@@ -334,6 +334,8 @@ The split above left one lever. During the reset the csa holds ``out`` at ``vsum
 
 With 8 seeds at ff_hot on the comparator's schematic (``signoff sim signoff/assaycolumn.toml threshold --corner ff_hot --samples 8``), the sigma of the four threshold errors fell from 2.36 to 2.43 mV to 0.30 to 0.36 mV, and the comparator's residual offset is 0.37 to 0.43 mV sigma. The threshold search now predicts each trip from ``vsum_ref`` plus the change of ``out`` since the end of the reset, and its fine bracket is 1 mV either side.
 
+On the extracted csa and comparator, in the clean-clone CI run at commit 01dcd15, the threshold error is 1.54 to 2.13 mV in the fine range and 2.03 to 2.79 mV in the wide range at full scale, and 1.31 to 2.14 and 1.22 to 2.51 mV at zero counts, against 5.51 to 8.13 mV before. The sigma is 0.29 to 0.55 mV and the means lie between -0.95 and +1.43 mV, so the means now carry most of the figure. Eight seeds at two crossings (``signoff sim crossings/crossings.toml threshold --corner ff_passives_high,ss_passives_low --samples 8``, commit 01dcd15) give 1.84, 2.28, 2.61 and 2.19 mV (fine and wide at full scale, fine and wide at zero counts) at ff, 1.98 V, 85 C with high passives, and 1.94, 3.49, 1.45 and 1.39 mV at ss, 1.62 V, 0 C with low passives, against 8.65 and 9.29 mV at the worst before. The largest mean there is +1.66 mV (wide, full scale, ss with low passives).
+
 Stored offset back at the decision
 ----------------------------------
 
@@ -364,3 +366,8 @@ Decision noise with the stored level
 ------------------------------------
 
 The stored reset level carries the bitline noise frozen as reset opens, once at ``out`` during the sample and once, times -(Cdet + Cgs)/Cf, in the integrated output, so the noise bench now scales the reset share by (Cdet + Cgs + Cf)/Cf, counts the comparator's noise twice and adds the kT/C of both storage capacitors over the preamplifier's gain. The estimate rose from 1.09 to 1.32 mV to 1.18 to 1.42 mV at 85 C, under the 1.5 mV limit. At ff_hot (1.416 mV) and ff_hot_lowvdd (1.408 mV) it misses the project's 1.40 mV target row by 1 %. The reset share is 1.24 mV of it there, and as the note on reset noise found, it does not follow the reset bandwidth, so a lower figure needs less gm in the folding sources and sinks at the same current. That change is not made here.
+
+Bracket narrowed to a few microvolts
+------------------------------------
+
+The first ``make mismatch`` on the storing comparator stopped in one sample of 200 at ff_hot, and the first eight-seed run at ff, 1.98 V, 85 C with high passives in two of eight, each with a trip beyond the low end of a bracket 42 uV wide after three moves. The first fine decision, at the ideal 0.65 V, had fallen 5 uV inside the low end of its 1 mV bracket and fired, so the bracket was narrowed to 5 uV, and each move only doubles a bracket's width. The trip lay 1.2 mV below the level the comparator saw, beyond the bracket. A bracket narrowed by a decision now keeps at least one resolution (0.5 mV) on the side the decision leaves (``bisect::narrowed``, with its tests), so three moves reach 3.5 mV beyond it. The signed-off run at commit 01dcd15 had no such sample, and both records above were run again with the fix.

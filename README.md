@@ -22,59 +22,63 @@ A count is one synapse whose input and weight bits are both set. Its plate rises
 
 ## Results
 
-The column is signed off with the csa and the comparator simulated from their extracted layouts (capacitance only), and the synapses, the bitline, the bias cell and the control logic as transistor-level schematics with junction areas and estimated wire loads. The input device's operating point is reported from the csa's schematic. The real-number model (`model/column_model.sv`) takes its parameters from block runs at each corner and is compared with the column by the model bench. `signoff/pending` holds no unmet row and no unbuilt part, only a find in a file that the project does not edit. Threshold errors are |mean| + 3 sigma of 20 fixed-seed mismatch samples, referred to the integrator output. The datasheet (`doc/datasheet.rst`) gives the same figures with their curves.
+The column is signed off with the csa and the comparator simulated from their extracted layouts (capacitance only), and the synapses, the bitline, the bias cell and the control logic as transistor-level schematics with junction areas and estimated wire loads. The comparator stores ``out`` against ``vsum_ref``, together with its own offset, while the csa is reset, and decides on the change of ``out`` since then, so the csa's offset and its own cancel. The input device's operating point is reported from the csa's schematic. The real-number model (`model/column_model.sv`) takes its parameters from block runs at each corner and is compared with the column by the model bench. Threshold errors are |mean| + 3 sigma of 20 fixed-seed mismatch samples, referred to the integrator output. The datasheet (`doc/datasheet.rst`) gives the same figures with their curves.
 
-Figures are from the clean-clone run of `.ci/run` (`make check`) on 2026-12-24 at commit f43e304, on 8 cores, where every configuration ended in SIGNOFF PASS. Extracted means the column with the extracted csa and comparator.
+Figures are from the clean-clone run of `.ci/run` (`make check`) on 2026-12-24 at commit 01dcd15, on 8 cores and with an empty HOME, where every configuration ended in SIGNOFF PASS. Extracted means the column with the extracted csa and comparator.
 
 | Figure | Limit | tt | ss_cold | ff_hot | ff_hot_lowvdd | Source |
 |---|---|---|---|---|---|---|
-| threshold error, fine, full scale | 12 mV | 5.59 mV | 5.76 mV | 7.36 mV | 6.46 mV | extracted, 20 samples |
-| threshold error, wide, full scale | 12 mV | 6.42 mV | 5.51 mV | 8.13 mV | 7.33 mV | extracted, 20 samples |
-| threshold error, fine, zero counts | 12 mV | 5.54 mV | 6.31 mV | 6.79 mV | 6.38 mV | extracted, 20 samples |
-| threshold error, wide, four vectors of zero | 12 mV | 6.17 mV | 6.75 mV | 6.62 mV | 5.82 mV | extracted, 20 samples |
+| threshold error, fine, full scale | 12 mV (stretch 6) | 2.13 mV | 1.60 mV | 1.68 mV | 1.54 mV | extracted, 20 samples |
+| threshold error, wide, full scale | 12 mV (stretch 6) | 2.70 mV | 2.03 mV | 2.79 mV | 2.24 mV | extracted, 20 samples |
+| threshold error, fine, zero counts | 12 mV (stretch 6) | 1.43 mV | 2.14 mV | 1.31 mV | 1.57 mV | extracted, 20 samples |
+| threshold error, wide, four vectors of zero | 12 mV (stretch 6) | 1.22 mV | 1.60 mV | 1.81 mV | 2.51 mV | extracted, 20 samples |
+| mean and sigma, fine, full scale |  | +0.86, 0.42 mV | +0.52, 0.36 mV | +0.37, 0.44 mV | -0.26, 0.43 mV | extracted, 20 samples |
+| mean and sigma, wide, full scale |  | +1.43, 0.42 mV | +0.76, 0.42 mV | +1.14, 0.55 mV | +0.58, 0.55 mV | extracted, 20 samples |
+| mean and sigma, fine, zero counts |  | +0.56, 0.29 mV | +0.87, 0.42 mV | +0.23, 0.36 mV | -0.57, 0.33 mV | extracted, 20 samples |
+| mean and sigma, wide, zero counts |  | +0.03, 0.40 mV | +0.41, 0.40 mV | -0.32, 0.50 mV | -0.95, 0.52 mV | extracted, 20 samples |
+| threshold search, column cycles a sample (project row) | 24 | 16.3 | 16.7 | 16.5 | 16.9 | extracted, mean of 20 samples |
 | fine decisions, half a count either side | 18 | 18 | 18 | 18 | 18 | extracted |
-| fine decisions, all ten thresholds | 90 | 90 | | | | extracted |
-| fine integral nonlinearity | 0.2 count | 0.0015 | 0.0058 | 0.0013 | 0.0011 | extracted |
-| wide integral nonlinearity, 0 to 32 counts | 0.5 count | 0.044 | 0.038 | 0.053 | 0.035 | extracted |
-| fine step (project row 62.25 to 62.75 mV) | | 62.47 mV | 62.42 mV | 62.46 mV | 62.45 mV | extracted |
-| phase margin, wide range, worst of three output levels | 55 deg | 71.9 | 71.2 | 73.0 | 73.3 | extracted |
-| phase margin, reset, worst of hold open and closed | 55 deg | 84.5 | 84.4 | 82.5 | 81.4 | extracted |
+| fine decisions, all ten thresholds | 90 | 90 |  |  |  | extracted |
+| fine integral nonlinearity | 0.2 count | 0.0015 | 0.0021 | 0.0013 | 0.0011 | extracted |
+| wide integral nonlinearity, 0 to 32 counts | 0.5 count | 0.029 | 0.024 | 0.027 | 0.018 | extracted |
+| fine step (project row 62.25 to 62.75 mV) |  | 62.47 mV | 62.45 mV | 62.46 mV | 62.45 mV | extracted |
+| phase margin, wide range, worst of three output levels | 55 deg | 72.0 | 71.2 | 73.2 | 73.4 | extracted |
+| phase margin, reset, worst of hold open and closed | 55 deg | 84.0 | 83.9 | 82.2 | 81.1 | extracted |
 | bias start-up, worst branch 5 us after the ramp over its value 50 us later | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | 1.00 | schematic |
-| noise at the decision, 85 C, estimate from .noise | 1.5 mV | 1.19 | 1.09 | 1.32 | 1.31 | extracted |
-| supply power, 2 MHz | 0.6 mW | 0.391 | | | | extracted |
-| model against the column, output before each decision | 3 mV | 0.34 mV | 0.78 mV | 0.29 mV | 0.32 mV | model, extracted |
-| step of each held reset (project row 0.3 mV) | | 0.15 mV | 0.10 mV | 0.17 mV | -0.02 mV | extracted |
-| previous cycle, worst of counts 8 and 0 (project row 0.3 mV) | | 0.05 mV | 0.06 mV | 0.07 mV | -0.05 mV | extracted |
+| noise at the decision, 85 C, estimate from .noise | 1.5 mV (target 1.40) | 1.28 | 1.18 | 1.41 | 1.40 | extracted |
+| supply power, 2 MHz | 0.6 mW | 0.394 |  |  |  | extracted |
+| model against the column, output before each decision | 3 mV | 0.29 mV | 0.45 mV | 0.39 mV | 0.34 mV | model, extracted |
+| step of each held reset (project row 0.3 mV) |  | 0.00 mV | 0.01 mV | -0.06 mV | -0.23 mV | extracted |
+| previous cycle, worst of counts 8 and 0 (project row 0.3 mV) |  | 0.04 mV | 0.05 mV | 0.07 mV | -0.04 mV | extracted |
+| comparator offset after storage at 0.65 V, \|mean\| + 3 sigma | 4.5 mV | 0.85 | 0.69 | 1.31 | 1.22 | extracted, 20 samples |
+| comparator offset after storage at 1.15 V, \|mean\| + 3 sigma | 4.5 mV | 0.76 | 0.62 | 1.15 | 1.10 | extracted, 20 samples |
+| comparator preamplifier gain, worst input level | 4 | 9.7 | 10.9 | 7.7 | 7.7 | extracted |
+| comparator inn switch, worst over 0.60 to 1.20 V (project row) | 20 kOhm | 4.3 k | 11.4 k | 2.3 k | 4.3 k | extracted |
+| highest latch input less vdd, preamplifier overdriven (project row) | 0 mV | -219 mV | -128 mV | -149 mV | -152 mV | extracted |
+| synapse charge a count over eight feedback units (project row 62.25 to 62.75 mV) |  | 62.50 mV | 62.50 mV | 62.50 mV | 62.50 mV | schematic |
 | csa open-loop gain, worst over 0.62 to 1.17 V | 80 dB | 91.7 | 88.6 | 90.5 | 81.2 | csa schematic |
 | csa open-loop gain at 0.9 V | 80 dB | 94.6 | 92.8 | 94.5 | 91.1 | csa extraction alone |
 | csa input device inversion coefficient | 3 or more | 4.07 | 3.90 | 4.44 | 4.45 | csa schematic |
-| comparator offset at 0.65 V, \|mean\| + 3 sigma | 4.5 mV | | | 3.26 | | extracted, 20 samples |
-| comparator preamplifier gain, worst input level | 4 | 9.7 | 10.9 | 7.7 | 7.7 | extracted |
 
-The stretch rows of 6 mV threshold error are met in the fine range at tt and ss_cold and in the wide range at ss_cold, and not elsewhere. The 200-sample record of `make mismatch` at ff_hot_lowvdd (commit 496b85f, 2026-12-24, extracted) gives 6.21 mV in the fine range and 6.96 mV in the wide range at full scale, and 5.63 and 5.31 mV at zero counts. `make model-records` runs the model with its nominal parameters over all 65536 patterns of the input and weight bits, and the worst fine output lies 1.81 mV (0.029 count) from the ideal line.
+The 6 mV stretch rows of threshold error are met at the four corners in both ranges, at full scale and at zero counts, with 2.79 mV at worst (wide, ff_hot). The design target of 5 mV, with a sigma of at most 1.3 mV, is met everywhere (sigma 0.29 to 0.55 mV), but the mean stays within 1.0 mV only in the fine range: in the wide range at full scale it reaches +1.43 mV at tt and +1.14 mV at ff_hot, where the reset gate's step as reset opens and the three held steps add. RECORD_PARAGRAPH `make model-records` runs the model with its nominal parameters over all 65536 patterns of the input and weight bits, and the worst fine output lies 1.81 mV (0.029 count) from the ideal line.
 
-The control logic is checked in Icarus Verilog by `bench/logic.tcl` (`signoff sim signoff/assaycolumn.toml logic --corner tt`), as RTL and as the Yosys netlist of kit cells, around the column model. Over 4000 cycles of random counts in both ranges, with range changes between vectors and `rst_n` released in every phase and gap, it finds 0 failures of `act` and `act_valid` against the signal table (1761 strobed decisions a design), and its reset test finds 0 unknown outputs with the phases idle and running. A planted fault that keeps hold through a change of range gives 210 failures.
+`signoff/pending` holds no unmet row and no unbuilt part of the specification. It lists a find in a file that the project does not edit, and the project's 1.40 mV noise target, which the decision noise misses by 1 % at ff_hot and ff_hot_lowvdd (a stretch row that gates nothing; the 1.5 mV limit is met).
 
-The stock OpenROAD flow places and routes the Yosys netlist of `column_control` (`flow/`) and leaves no routing violation. Each corner is then timed alone in OpenROAD on the routed database, with parasitics extracted by the kit's maximum and minimum OpenRCX rules. The worst setup and hold slacks are 3.165 and 1.769 ns at the slow corner (ss, 1.60 V, 100 C) and 3.408 and 0.504 ns at the fast corner (ff, 1.95 V, -40 C). The SDC (`flow/column_control.sdc`) clocks the three phases at 500 ns with their bench edges and derates every delay by 5% early and late. It lets range_wide and rst_n change from 10 ns after to 4 ns before the phi_rst rising edge, gives dec 40 ns after phi_dec rises, and holds each output to 10 ns after the phase edge that sets it.
+The control logic is checked in Icarus Verilog by `bench/logic.tcl` (`signoff sim signoff/assaycolumn.toml logic --corner tt`), as RTL and as the Yosys netlist of kit cells, around the column model (`model/modelled_column.sv` joins the two). Over 4000 cycles of random counts in both ranges, with range changes between vectors and `rst_n` released in every phase and gap, it finds 0 failures of `act` and `act_valid` against the signal table (1761 strobed decisions a design), and its reset test finds 0 unknown outputs with the phases idle and running. A planted fault that keeps hold through a change of range gives 210 failures. The two synapse faults (plates swapped, capacitor 4.01 um long) are caught by the `charge` bench at every corner.
+
+The stock OpenROAD flow places and routes the Yosys netlist of `column_control` (`flow/`, 19 cells) and leaves no routing violation. Each corner is then timed alone in OpenROAD on the routed database, with parasitics extracted by the kit's maximum and minimum OpenRCX rules. The worst setup and hold slacks are 3.205 and 1.781 ns at the slow corner (ss, 1.60 V, 100 C) and 3.425 and 0.501 ns at the fast corner (ff, 1.95 V, -40 C). The SDC (`flow/column_control.sdc`) clocks the three phases at 500 ns with their bench edges and derates every delay by 5% early and late. It lets range_wide and rst_n change from 10 ns after to 4 ns before the phi_rst rising edge, gives dec 40 ns after phi_dec rises, and holds each output to 10 ns after the phase edge that sets it. The routed GDS is not checked by DRC or LVS, because the stock flow's `make lvs` fails as installed.
 
 | Block | Area | Checks |
 |---|---|---|
 | csa | 140.6 x 113.6 um, 15968 um2 | DRC (KLayout and Magic), LVS, open-loop gain on the extraction at four corners, a planted layout fault caught by LVS |
-| comparator | 28.1 x 110.0 um, 3092 um2 | DRC (KLayout and Magic), LVS, clocked decisions on the extraction at four corners |
+| comparator | 28.5 x 138.3 um, 3942 um2 | DRC (KLayout and Magic), LVS, clocked decisions on the extraction at four corners |
 | column_control | 45 x 45 um die, 35 x 35 um core | stock OpenROAD flow: routing violations, and setup and hold slack at the slow and fast Liberty corners with a 5% derate |
 
 ![csa layout](doc/csa_layout.png) ![comparator layout](doc/comparator_layout.png)
 
-The whole `.ci/run` took 18 min 13 s on 8 cores and 135 CPU-minutes (user plus system), against a budget of 160. The benches below were timed with `signoff sim` at the four corners during this work, in CPU-seconds (user plus system), the comparator, release and range_change benches before the last change of the bias cell; the threshold search is the rest of the total, about 99 CPU-minutes for 80 samples of 35 column cycles each.
+The whole `make check` of that run took 11 min 47 s on 8 cores and 90.0 CPU-minutes (5331.7 s user and 70.9 s system, children included, as `.ci/run` prints them), against a budget of 100. signoff does not report the CPU time of each bench, so the benches below were timed with `signoff sim` at the four corners at the same commit, in CPU-seconds (user plus system). BENCH_TIMES_SENTENCE
 
-| Bench | CPU-s | Bench | CPU-s | Bench | CPU-s |
-|---|---|---|---|---|---|
-| comparator (with 20 samples at ff_hot) | 452 | model | 158 | history | 45 |
-| wide | 231 | fine | 156 | range_change | 42 |
-| sweep (tt) | 150 | release | 83 | noise | 32 |
-| flow | 78 | synapse_switches | 74 | power (tt) | 19 |
-| stability | 63 | pedestal | 50 | startup | 16 |
-| csa_switches | 8 | logic | 2 | | |
+BENCH_TABLE
 
 ## Use
 
