@@ -121,7 +121,7 @@ The column is specified from 1.62 to 1.98 V and from 0 to 85 C. It is signed off
      - 85 C
      - low
 
-The shortest bench of each block was also run at ss at 1.62 and 1.98 V and 0 C, at ss with low passives and at ff at 1.98 V and 85 C with high passives (``make crossings``), and every row held there.
+The shortest bench of each block was also run at ss at 1.62 and 1.98 V and 0 C, at ss with low passives and at ff at 1.98 V and 85 C with high passives (``make crossings``, commit 01dcd15), and every row held there. The decision noise reaches 1.48 mV at ss with low passives, under its 1.5 mV limit and over the project's 1.40 mV target. The threshold search with 8 seeds at the last two of these gave 3.49 mV at worst (wide, full scale, ss with low passives).
 
 Characteristics
 ---------------
@@ -170,9 +170,9 @@ Figures are from the clean-clone run of ``.ci/run`` on 2026-12-24 at commit 01dc
      - 12 mV
      -
      -
-     - RECORD_FIGURES
+     - 2.19, 2.92 mV
      - extracted
-     - make mismatch, commit RECORD_COMMIT
+     - make mismatch, commit 01dcd15
    * - Correct fine decisions, counts 0 to 8, half a count either side
      - 18 of 18
      - 18

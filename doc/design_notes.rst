@@ -179,7 +179,7 @@ The model's outputs are unchanged by the split. Against the column it reads 0.36
 Crossings
 ---------
 
-The shortest bench of each block was run once outside CI at the crossings of the supply, temperature and passive ranges, with ``make crossings`` (``crossings/crossings.toml``, the column with the extracted csa and comparator, at commit 496b85f, 9 CPU-minutes). Every corner below passes every row of these benches, and the decision noise stays under its 1.40 mV target.
+The shortest bench of each block was run once outside CI at the crossings of the supply, temperature and passive ranges, with ``make crossings`` (``crossings/crossings.toml``, the column with the extracted csa and comparator, at commit 01dcd15, 14 CPU-minutes). Every corner below passes every row of these benches. The decision noise misses the project's 1.40 mV target at ss with low passives (1.48 mV) and at ff_hot_lowvdd (1.40 mV), under the 1.5 mV limit. The first run, one change earlier with the latch reference diode at 2/1 um, left one latch input 9 mV above vdd at ff with high passives, and the diode was made 1/1 um (note "Latch inputs above the supply"). The crossings at commit 496b85f, before the comparator stored its offset, had passed every row as well.
 
 .. list-table::
    :header-rows: 1
@@ -197,23 +197,23 @@ The shortest bench of each block was run once outside CI at the crossings of the
      - 18
      - 18
    * - fine integral nonlinearity (count)
-     - 0.0017
-     - 0.0022
+     - 0.0016
      - 0.0019
-     - 0.0024
+     - 0.0020
+     - 0.0018
      - 0.0011
    * - fine step (mV a count)
      - 62.48
-     - 62.48
+     - 62.47
      - 62.49
      - 62.36
      - 62.45
    * - phase margin, wide and reset (deg)
-     - 69.3, 82.8
-     - 67.9, 80.8
-     - 67.7, 80.5
-     - 75.0, 84.8
-     - 73.3, 81.4
+     - 69.5, 82.4
+     - 68.0, 80.5
+     - 67.9, 80.1
+     - 75.0, 84.6
+     - 73.4, 81.1
    * - bias start-up ratio
      - 1.00
      - 1.00
@@ -221,17 +221,23 @@ The shortest bench of each block was run once outside CI at the crossings of the
      - 1.00
      - 1.00
    * - decision noise at 85 C (mV)
-     - 1.21
-     - 1.21
-     - 1.38
-     - 1.08
-     - 1.31
+     - 1.30
+     - 1.30
+     - 1.48
+     - 1.17
+     - 1.40
    * - comparator gain, tail Vds (mV), decisions
      - 9.5, 138, 8
      - 9.7, 141, 8
      - 8.1, 138, 8
      - 10.3, 246, 8
      - 7.7, 242, 8
+   * - comparator inn switch (kOhm), highest latch input less vdd (mV)
+     - 11.4, -212
+     - 4.4, -224
+     - 11.4, -302
+     - 2.3, -46
+     - 4.3, -152
    * - reset, hold, wide, park switch (kOhm)
      - 3.8, 3.1, 1.1, 1.0
      - 5.4, 4.5, 1.4, 0.8
@@ -239,23 +245,23 @@ The shortest bench of each block was run once outside CI at the crossings of the
      - 1.3, 1.1, 0.5, 0.8
      - 1.3, 1.0, 0.5, 1.0
    * - synapse plate_hi gate (kOhm), plate settling (ns)
-     - 8.8, 3.1
+     - 8.8, 3.0
      - 1.8, 1.4
-     - 8.8, 2.7
+     - 8.8, 2.6
      - 1.5, 1.4
      - 3.7, 1.9
    * - held-reset step (mV)
-     - 0.11
-     - 0.21
-     - 0.14
-     - 0.18
-     - -0.02
+     - 0.01
+     - 0.09
+     - 0.01
+     - 0.00
+     - -0.23
    * - previous cycle (mV)
      - 0.07
-     - 0.17
+     - 0.15
+     - -0.09
      - -0.10
-     - -0.05
-     - -0.05
+     - -0.04
 
 200-sample threshold record
 ---------------------------
@@ -263,6 +269,8 @@ The shortest bench of each block was run once outside CI at the crossings of the
 ``make mismatch`` ran the threshold search with 200 fixed seeds at ff_hot_lowvdd on 2026-12-24, at commit 496b85f, with the csa and the comparator from their extracted layouts. In that version the search changed the input bits 10 ns before the reset, together with the threshold, and not 50 ns into it as it does now. No sample left its search open, and 35 to 43 cycles decided a sample. The threshold error, the absolute mean plus 3 sigma, is 6.21 mV in the fine range at full scale (mean +0.78 mV, sigma 1.81 mV), 6.96 mV in the wide range (+1.62, 1.78), 5.63 mV at zero counts in the fine range (+0.34, 1.76) and 5.31 mV after four vectors of zero (-0.05, 1.75), against 12 mV. The run took 217 CPU-minutes on 8 cores shared with other work.
 
 An earlier record at commit a6fafe5, with every block as its schematic, gave 8.96, 7.65, 7.23 and 6.84 mV.
+
+With the comparator storing its offset, ``make mismatch`` ran at ff_hot, the corner of the largest 20-sample figures in CI, on 2026-12-24 at commit 01dcd15, with the csa and the comparator from their extracted layouts. No sample left its search open, and a sample took 15 to 25 cycles, 16.8 on average. The threshold error is 2.19 mV in the fine range at full scale (mean +0.28 mV, sigma 0.64 mV), 2.92 mV in the wide range (+1.12, 0.60), 1.42 mV at zero counts in the fine range (+0.16, 0.42) and 1.77 mV after four vectors of zero (-0.36, 0.47), against 12 mV. The run took 185 CPU-minutes on 8 cores.
 
 Zero-count rows at the typical corner alone
 -------------------------------------------
@@ -370,4 +378,4 @@ The stored reset level carries the bitline noise frozen as reset opens, once at 
 Bracket narrowed to a few microvolts
 ------------------------------------
 
-The first ``make mismatch`` on the storing comparator stopped in one sample of 200 at ff_hot, and the first eight-seed run at ff, 1.98 V, 85 C with high passives in two of eight, each with a trip beyond the low end of a bracket 42 uV wide after three moves. The first fine decision, at the ideal 0.65 V, had fallen 5 uV inside the low end of its 1 mV bracket and fired, so the bracket was narrowed to 5 uV, and each move only doubles a bracket's width. The trip lay 1.2 mV below the level the comparator saw, beyond the bracket. A bracket narrowed by a decision now keeps at least one resolution (0.5 mV) on the side the decision leaves (``bisect::narrowed``, with its tests), so three moves reach 3.5 mV beyond it. The signed-off run at commit 01dcd15 had no such sample, and both records above were run again with the fix.
+The first ``make mismatch`` on the storing comparator stopped in one sample of 200 at ff_hot, and the first eight-seed run at ff, 1.98 V, 85 C with high passives in two of eight, each with a trip beyond the low end of a bracket 42 uV wide after three moves. The first fine decision, at the ideal 0.65 V, had fallen 5 uV inside the low end of its 1 mV bracket and fired, so the bracket was narrowed to 5 uV, and each move only doubles a bracket's width. The trip lay 1.2 mV below the level the comparator saw, beyond the bracket. A bracket narrowed by a decision now keeps at least one resolution (0.5 mV) on the side the decision leaves (``bisect::narrowed``, with its tests), so three moves reach 3.5 mV beyond it. The fix is in commit 01dcd15, whose CI run the README reports, and both records above were run again with it.

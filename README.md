@@ -60,7 +60,7 @@ Figures are from the clean-clone run of `.ci/run` (`make check`) on 2026-12-24 a
 | csa open-loop gain at 0.9 V | 80 dB | 94.6 | 92.8 | 94.5 | 91.1 | csa extraction alone |
 | csa input device inversion coefficient | 3 or more | 4.07 | 3.90 | 4.44 | 4.45 | csa schematic |
 
-The 6 mV stretch rows of threshold error are met at the four corners in both ranges, at full scale and at zero counts, with 2.79 mV at worst (wide, ff_hot). The design target of 5 mV, with a sigma of at most 1.3 mV, is met everywhere (sigma 0.29 to 0.55 mV), but the mean stays within 1.0 mV only in the fine range: in the wide range at full scale it reaches +1.43 mV at tt and +1.14 mV at ff_hot, where the reset gate's step as reset opens and the three held steps add. RECORD_PARAGRAPH `make model-records` runs the model with its nominal parameters over all 65536 patterns of the input and weight bits, and the worst fine output lies 1.81 mV (0.029 count) from the ideal line.
+The 6 mV stretch rows of threshold error are met at the four corners in both ranges, at full scale and at zero counts, with 2.79 mV at worst (wide, ff_hot). The design target of 5 mV, with a sigma of at most 1.3 mV, is met everywhere (sigma 0.29 to 0.55 mV), but the mean stays within 1.0 mV only in the fine range: in the wide range at full scale it reaches +1.43 mV at tt and +1.14 mV at ff_hot, where the reset gate's step as reset opens and the three held steps add. The 200-sample record of `make mismatch` at ff_hot (commit 01dcd15, extracted) gives 2.19 mV in the fine range and 2.92 mV in the wide range at full scale, and 1.42 and 1.77 mV at zero counts, with sigmas of 0.42 to 0.64 mV and 16.8 cycles a sample. Eight seeds at the crossings of ff, 1.98 V, 85 C with high passives and of ss, 1.62 V, 0 C with low passives give 2.61 and 3.49 mV at worst. `make model-records` runs the model with its nominal parameters over all 65536 patterns of the input and weight bits, and the worst fine output lies 1.81 mV (0.029 count) from the ideal line.
 
 `signoff/pending` holds no unmet row and no unbuilt part of the specification. It lists a find in a file that the project does not edit, and the project's 1.40 mV noise target, which the decision noise misses by 1 % at ff_hot and ff_hot_lowvdd (a stretch row that gates nothing; the 1.5 mV limit is met).
 
@@ -76,9 +76,17 @@ The stock OpenROAD flow places and routes the Yosys netlist of `column_control` 
 
 ![csa layout](doc/csa_layout.png) ![comparator layout](doc/comparator_layout.png)
 
-The whole `make check` of that run took 11 min 47 s on 8 cores and 90.0 CPU-minutes (5331.7 s user and 70.9 s system, children included, as `.ci/run` prints them), against a budget of 100. signoff does not report the CPU time of each bench, so the benches below were timed with `signoff sim` at the four corners at the same commit, in CPU-seconds (user plus system). BENCH_TIMES_SENTENCE
+The whole `make check` of that run took 11 min 47 s on 8 cores and 90.0 CPU-minutes (5331.7 s user and 70.9 s system, children included, as `.ci/run` prints them), against a budget of 100. signoff does not report the CPU time of each bench, so the benches below were timed with `signoff sim` at the four corners at the same commit, in CPU-seconds (user plus system). They add to 28 CPU-minutes. The threshold search, the analog configurations of the csa and the comparator, the review configuration, the build and the Tcl tests take the other 62, and the threshold search most of it: the 200 samples of `make mismatch` at ff_hot took 55.6 CPU-s a sample at 16.8 column cycles, on 8 busy cores.
 
-BENCH_TABLE
+| Bench | CPU-s | Bench | CPU-s | Bench | CPU-s |
+|---|---|---|---|---|---|
+| offset (20 samples a corner) | 303 | flow (no corner) | 72 | power (tt) | 21 |
+| fine | 205 | synapse_switches | 67 | startup | 17 |
+| model | 197 | stability | 67 | csa_switches | 8 |
+| wide | 166 | range_change | 66 | logic (no corner) | 3 |
+| sweep (tt) | 141 | pedestal | 64 | charge | 2 |
+| release | 111 | history | 61 |  |  |
+| comparator | 73 | noise | 35 |  |  |
 
 ## Use
 
