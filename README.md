@@ -76,7 +76,7 @@ The stock OpenROAD flow places and routes the Yosys netlist of `column_control` 
 
 ![csa layout](doc/csa_layout.png) ![comparator layout](doc/comparator_layout.png)
 
-The whole `make check` of that run took 11 min 47 s on 8 cores and 90.0 CPU-minutes (5331.7 s user and 70.9 s system, children included, as `.ci/run` prints them), against a budget of 100. signoff does not report the CPU time of each bench, so the benches below were timed with `signoff sim` at the four corners at the same commit, in CPU-seconds (user plus system). They add to 28 CPU-minutes. The threshold search, the analog configurations of the csa and the comparator, the review configuration, the build and the Tcl tests take the other 62, and the threshold search most of it: the 200 samples of `make mismatch` at ff_hot took 55.6 CPU-s a sample at 16.8 column cycles, on 8 busy cores.
+The whole `make check` of that run took 11 min 47 s on 8 cores and 90.0 CPU-minutes (5331.7 s user and 70.9 s system, children included, as `.ci/run` prints them), against a budget of 100. A second clean-clone run at commit 64916a2, which changed only documents and plots, took 13 min 29 s and 99.9 CPU-minutes (5920.7 s user and 76.2 s system), so the CPU time of the same check moves by about 10 % between runs on this machine and the margin to the budget is small. signoff does not report the CPU time of each bench, so the benches below were timed with `signoff sim` at the four corners at the same commit, in CPU-seconds (user plus system). They add to 28 CPU-minutes. The threshold search, the analog configurations of the csa and the comparator, the review configuration, the build and the Tcl tests take the other 62, and the threshold search most of it: the 200 samples of `make mismatch` at ff_hot took 55.6 CPU-s a sample at 16.8 column cycles, on 8 busy cores.
 
 | Bench | CPU-s | Bench | CPU-s | Bench | CPU-s |
 |---|---|---|---|---|---|
