@@ -30,6 +30,9 @@ rclk clk_drive clk 500
 
 xdut inp inn ref az clk vbc dec vdd 0 comparator
 
+* dec drives a flip-flop of the control logic in the column
+xload dec 0 0 vdd vdd dec_b sky130_fd_sc_hd__inv_1
+
 .option reltol=1e-4
 .save v(dec) v(vdd)
 
