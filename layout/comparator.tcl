@@ -21,69 +21,20 @@ set size(logic_n)   {0.5 0.15 1}    ;# xm35 xm37 xm39 xm42 xm43
 set size(pre_cap)   {10 1.8 1}      ;# xm44 xm45
 set size(storage)   {9 10.5}        ;# xc1 xc2 cap_mim_m3_1, width and length
 
-# drawing, in um
-
-proc um {value} {
-    return [format %.3fum $value]
-}
+source layout/draw.tcl
 
 # a level on the 10 nm grid, so that wires centred on it keep their width
 proc on_grid {value} {
     expr {round($value * 100) / 100.0}
 }
 
-proc rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc hwire {layer y x1 x2 {width 0.3}} {
-    rect $layer $x1 [expr {$y - $width / 2}] $x2 [expr {$y + $width / 2}]
-}
-
-proc vwire {layer x y1 y2 {width 0.4}} {
-    rect $layer [expr {$x - $width / 2}] $y1 [expr {$x + $width / 2}] $y2
-}
-
-# the metal1 pad runs across a strip, or along a gate pad
-proc via1 {x y {along 0}} {
-    set dx [expr {$along ? 0.16 : 0.13}]
-    set dy [expr {$along ? 0.13 : 0.16}]
-    rect m1 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
-    rect m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc via2 {x y} {
-    rect m2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
-    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
+# pads across a strip; "along" pads of metal1 lie along a gate pad
+pads mcon - {0.13 0.16}
+pads via1 {0.13 0.16} {0.16 0.13}
+pads via2 {0.185 0.14} {0.2 0.2}
 # the metal3 pad is long enough for the metal3 minimum area
-proc via3 {x y} {
-    rect m3 [expr {$x - 0.2}] [expr {$y - 0.31}] [expr {$x + 0.2}] [expr {$y + 0.31}]
-    rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
-
-proc stack {x y} {
-    via1 $x $y
-    via2 $x $y
-}
-
-proc tower {x y} {
-    via1 $x $y
-    via2 $x $y
-    via3 $x $y
-}
-
-# contact on a guard ring's local interconnect
-proc mcon {x y} {
-    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-}
+pads via3 {0.2 0.31} {0.2 0.2}
+set along {0.16 0.13}
 
 # strip numbers of a row of fingers, even ones then odd ones
 proc strips {fingers} {
@@ -97,32 +48,24 @@ proc strips {fingers} {
 
 # guard ring to a supply column on metal2
 proc feed {x y column} {
-    mcon $x $y
-    via1 $x $y
+    via mcon $x $y
+    via via1 $x $y
     hwire m2 $y $x $column
-    via2 $column $y
-}
-
-proc pin {name layer x y} {
-    box values [um $x] [um $y] [um $x] [um $y]
-    label $name c $layer
-    port make
+    via via2 $column $y
 }
 
 # kit generators, placed by the lower left corner of the guard ring's centre line
 # the offsets below are the generators' own geometry
 
 proc mos {name type x y w l nf} {
-    box values [um $x] [um $y] [um $x] [um $y]
-    magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l nf $nf guard 1
+    device $name $type $x $y w $w l $l nf $nf guard 1
     set pitch [expr {$nf > 1 && $l < 0.185 ? 0.48 : $l + 0.29}]
     set height [expr {$w + ([string match p* $type] ? 1.66 : 1.57)}]
     set ::device($name) [list $x $y $pitch $w $height [expr {$nf * $pitch + 1.14}]]
 }
 
 proc resistor {name x y w l nx} {
-    box values [um $x] [um $y] [um $x] [um $y]
-    magic::gencell sky130::sky130_fd_pr__res_high_po_[string map {. p} $w] $name l $l nx $nx guard 1
+    device $name res_high_po_[string map {. p} $w] $x $y l $l nx $nx guard 1
     set pitch [expr {$w + 0.48}]
     set ::device($name) [list $x $y $pitch $w [expr {$l + 5.29}] [expr {2.54 + ($nx - 1) * $pitch}]]
 }
@@ -146,7 +89,7 @@ proc segment {name i} {
     expr {$x + 0.565 + $w / 2 + $i * $pitch}
 }
 
-proc pad {name side} {
+proc gatepad {name side} {
     lassign $::device($name) x y pitch w height
     expr {$side eq "top" ? $y + $height - 0.51 : $y + 0.51}
 }
@@ -178,14 +121,14 @@ proc outside {name} {expr {[strip $name 0] < 0 ? "left" : "right"}}
 proc gatebar {name first last side} {
     lassign $::device($name) x y pitch
     set reach [expr {max(0.145, ($pitch - 0.33) / 2)}]
-    hwire m1 [pad $name $side] [expr {[gate $name $first] - $reach}] [expr {[gate $name $last] + $reach}] 0.23
+    hwire m1 [gatepad $name $side] [expr {[gate $name $first] - $reach}] [expr {[gate $name $last] + $reach}] 0.23
 }
 
 # strips joined by a metal2 track, which may run on to x1 and x2
 proc track {name strips y {x1 {}} {x2 {}}} {
     set xs {}
     foreach k $strips {
-        via1 [strip $name $k] $y
+        via via1 [strip $name $k] $y
         lappend xs [strip $name $k]
     }
     foreach x [list $x1 $x2] {
@@ -204,10 +147,10 @@ proc strap {name k side} {
 proc dummy {name finger k side} {
     set x [gate $name $finger]
     set xs [strip $name $k]
-    set yp [pad $name $side]
+    set yp [gatepad $name $side]
     set ys [expr {$side eq "top" ? [level $name 1] - 0.19 : [level $name 0] + 0.19}]
-    via1 $x $yp 1
-    via1 $xs $ys
+    via via1 $x $yp $::along
+    via via1 $xs $ys
     rect m2 [expr {min($x, $xs) - 0.16}] [expr {min($yp, $ys) - 0.13}] [expr {max($x, $xs) + 0.16}] [expr {max($yp, $ys) + 0.13}]
 }
 
@@ -216,7 +159,7 @@ proc spare {name side {finger 0}} {
     lassign $::device($name) x0 y0 pitch
     set reach [expr {max(0.145, ($pitch - 0.33) / 2)}]
     set x [gate $name $finger]
-    set y [pad $name $side]
+    set y [gatepad $name $side]
     set out [expr {$side eq "top" ? 1 : -1}]
     rect m1 [expr {$x - $reach}] [expr {$y - $out * 0.115}] [expr {$x + $reach}] [expr {$y + $out * 0.235}]
 }
@@ -271,8 +214,8 @@ foreach chain [list $xr1 $xr2] ends [list [list [expr {$top - 1.1}] $low] [list 
             set x2 [expr {max([segment xr $a], [segment xr $b]) - 0.6}]
             rect m1 $x1 [expr {$y - 0.5}] $x2 [expr {$y + 0.5}]
         } else {
-            via1 [segment xr $a] $y
-            via1 [segment xr $b] $y
+            via via1 [segment xr $a] $y
+            via via1 [segment xr $b] $y
             hwire m2 $y [segment xr $a] [segment xr $b]
         }
     }
@@ -288,11 +231,11 @@ feed [ring xr right] [expr {$y_load + $load_height / 2}] $col_vss
 # supply track of the loads and the cascode gates
 set y_vdd [expr {$y_load - 0.8}]
 foreach i [list [lindex $xr1 end] [lindex $xr2 end]] {
-    vwire m1 [segment xr $i] [expr {$y_load + 1.0}] $y_vdd
-    via1 [segment xr $i] $y_vdd
+    vwire m1 [segment xr $i] [expr {$y_load + 1.0}] $y_vdd 0.4
+    via via1 [segment xr $i] $y_vdd
 }
 hwire m2 $y_vdd [segment xr [lindex $xr2 end]] $col_vdd
-via2 $col_vdd $y_vdd
+via via2 $col_vdd $y_vdd
 
 # cascodes, sources on the even strips
 set cascode_finger [expr {$cascode_w / double($cascode_nf)}]
@@ -308,18 +251,18 @@ track xm27 $drains $y_pre -$col_pre
 track xm28 $sources $y_casc {} $col_casc
 track xm28 $drains $y_pre {} $col_pre
 foreach side {-1 1} {
-    via2 [expr {$side * $col_casc}] $y_casc
-    via2 [expr {$side * $col_pre}] $y_pre
+    via via2 [expr {$side * $col_casc}] $y_casc
+    via via2 [expr {$side * $col_pre}] $y_pre
 }
 foreach name {xm27 xm28} index [list 1 [expr {$cascode_nf - 2}]] {
     gatebar $name 0 [expr {$cascode_nf - 1}] top
     gatebar $name 0 [expr {$cascode_nf - 1}] bottom
-    vwire m1 [gate $name $index] [pad $name top] $y_vdd 0.26
-    via1 [gate $name $index] $y_vdd
+    vwire m1 [gate $name $index] [gatepad $name top] $y_vdd 0.26
+    via via1 [gate $name $index] $y_vdd
 }
 set y_mid [level xm27 0.5]
-mcon [ring xm27 right] $y_mid
-mcon [ring xm28 left] $y_mid
+via mcon [ring xm27 right] $y_mid
+via mcon [ring xm28 left] $y_mid
 hwire m1 $y_mid [ring xm27 right] [ring xm28 left] 0.32
 feed [ring xm27 left] $y_mid -$col_vss
 feed [ring xm28 right] $y_mid $col_vss
@@ -331,9 +274,9 @@ mos xm45 nfet_01v8 [ring xm28 right] $y_cascode $pre_cap_w $pre_cap_l $pre_cap_n
 foreach name {xm44 xm45} side {-1 1} {
     strap $name 0 left
     strap $name 1 right
-    via1 [gate $name 0] [pad $name bottom] 1
-    hwire m2 [pad $name bottom] [expr {$side * $col_pre}] [gate $name 0]
-    via2 [expr {$side * $col_pre}] [pad $name bottom]
+    via via1 [gate $name 0] [gatepad $name bottom] $::along
+    hwire m2 [gatepad $name bottom] [expr {$side * $col_pre}] [gate $name 0]
+    via via2 [expr {$side * $col_pre}] [gatepad $name bottom]
 }
 
 # input pair: rows of blocks A B over B A, the blocks sharing the tail strip
@@ -372,13 +315,13 @@ track xq1 $lefts [level xq1 0.77] -$col_casc
 track xq1 $rights [level xq1 0.77] {} $col_casc
 track xq2 $lefts [level xq2 0.12] {} $col_casc
 track xq2 $rights [level xq2 0.24] -$col_casc
-via2 0 $y_tail1
-via2 0 $y_tail2
+via via2 0 $y_tail1
+via via2 0 $y_tail2
 foreach x [list -$col_casc $col_casc $col_casc -$col_casc] y [list [level xq1 0.77] [level xq1 0.77] [level xq2 0.12] [level xq2 0.24]] {
-    via2 $x $y
+    via via2 $x $y
 }
-vwire m3 -$col_casc $y_casc [level xq2 0.24]
-vwire m3 $col_casc $y_casc [level xq2 0.12]
+vwire m3 -$col_casc $y_casc [level xq2 0.24] 0.4
+vwire m3 $col_casc $y_casc [level xq2 0.12] 0.4
 dummy xq1 0 0 top
 dummy xq1 [expr {$row_nf - 1}] $row_nf top
 dummy xq2 0 0 bottom
@@ -401,13 +344,13 @@ set left_gate [expr {($block + 1) / 2}]
 set right_gate [expr {2 * $block + 1 - $left_gate}]
 foreach name {xq1 xq1 xq2 xq2} index [list $left_gate $right_gate [expr {$right_gate + 1}] [expr {$left_gate - 1}]] \
     side {bottom bottom top top} y [list $y_inp $y_inn $y_inp $y_inn] {
-    vwire m1 [gate $name $index] [pad $name $side] $y 0.26
-    via1 [gate $name $index] $y
+    vwire m1 [gate $name $index] [gatepad $name $side] $y 0.26
+    via via1 [gate $name $index] $y
 }
 hwire m2 $y_inp -$port_x [gate xq2 [expr {$right_gate + 1}]]
 hwire m2 $y_inn [gate xq2 [expr {$left_gate - 1}]] $port_x
 pin inp metal2 [expr {-$port_x + 0.2}] $y_inp
-via2 $port_x $y_inn
+via via2 $port_x $y_inn
 foreach name {xq1 xq2} fraction {0.6 0.8} {
     feed [ring $name left] [level $name $fraction] -$col_vss
     feed [ring $name right] [level $name $fraction] $col_vss
@@ -419,17 +362,17 @@ set clock_finger [expr {$clock_w / double($clock_nf)}]
 set y_tail [expr {$y_row2 - 0.8 - ($tail_finger + 1.57)}]
 mos xm3 nfet_01v8 -0.57 $y_tail $tail_finger $tail_l $tail_nf
 mos xm4 nfet_01v8 [expr {[ring xm3 right] + 0.6}] $y_tail $clock_finger $clock_l $clock_nf
-stack 0 [level xm3 0.75]
-vwire m3 0 $y_tail1 [level xm3 0.75]
+stack 0 [level xm3 0.75] via1 via2
+vwire m3 0 $y_tail1 [level xm3 0.75] 0.4
 strap xm3 1 right
 strap xm4 1 right
-via1 [gate xm3 0] [pad xm3 bottom] 1
-hwire m2 [pad xm3 bottom] -$port_x [gate xm3 0]
-pin vbc metal2 [expr {-$port_x + 0.2}] [pad xm3 bottom]
-via1 [gate xm4 0] [pad xm4 top] 1
-hwire m2 [pad xm4 top] 0 [gate xm4 0]
-via2 0 [pad xm4 top]
-stack [strip xm4 0] [level xm4 0.5]
+via via1 [gate xm3 0] [gatepad xm3 bottom] $::along
+hwire m2 [gatepad xm3 bottom] -$port_x [gate xm3 0]
+pin vbc metal2 [expr {-$port_x + 0.2}] [gatepad xm3 bottom]
+via via1 [gate xm4 0] [gatepad xm4 top] $::along
+hwire m2 [gatepad xm4 top] 0 [gate xm4 0]
+via via2 0 [gatepad xm4 top]
+stack [strip xm4 0] [level xm4 0.5] via1 via2
 hwire li $y_tail [ring xm3 right] [ring xm4 left] 0.17
 spare xm3 top
 spare xm4 bottom
@@ -466,12 +409,12 @@ track xm7 $n_int $y_t1 -$col_int
 track xm56 $int_n $y_t1 [strip xm7 $latch_n_nf]
 track xm8 $n_int $y_t1 {} $col_int
 track xm56 $int_p $y_t1 {} [strip xm8 0]
-via2 -$col_int $y_t1
-via2 $col_int $y_t1
+via via2 -$col_int $y_t1
+via via2 $col_int $y_t1
 track xm7 $n_out $y_t3 -$col_sa
 track xm8 $n_out $y_t3 {} $col_sa
-via2 -$col_sa $y_t3
-via2 $col_sa $y_t3
+via via2 -$col_sa $y_t3
+via via2 $col_sa $y_t3
 foreach x [list [ring xm7 right] [ring xm56 right]] {
     hwire li $y_latch $x [expr {$x + 0.6}] 0.17
 }
@@ -481,11 +424,11 @@ feed [ring xm8 right] [level xm8 0.55] $col_vss
 # sa_tail comes down on both sides of the axis, so that both input gates see it alike
 set x_clock [strip xm4 0]
 hwire m2 [level xm4 0.5] -$x_clock $x_clock
-via2 -$x_clock [level xm4 0.5]
+via via2 -$x_clock [level xm4 0.5]
 track xm56 $sa_tails $y_t2 -$x_clock $x_clock
 foreach x [list -$x_clock $x_clock] {
-    via2 $x $y_t2
-    vwire m3 $x [level xm4 0.5] $y_t2
+    via via2 $x $y_t2
+    vwire m3 $x [level xm4 0.5] $y_t2 0.4
 }
 
 # latch input gates, which the storage capacitors feed on metal4
@@ -494,16 +437,16 @@ foreach side {bottom top} {
     gatebar xm56 0 [expr {$latch_in_nf - 1}] $side
     gatebar xm56 $latch_in_nf $last $side
 }
-set y_gates [pad xm56 top]
+set y_gates [gatepad xm56 top]
 set col_store 9.3
 foreach side {-1 1} index [list 0 $last] i [list [lindex $xr1 0] [lindex $xr2 0]] {
-    via1 [gate xm56 $index] $y_gates 1
+    via via1 [gate xm56 $index] $y_gates $::along
     hwire m2 $y_gates [expr {$side * $col_store}] [gate xm56 $index]
-    via2 [expr {$side * $col_store}] $y_gates
-    via3 [expr {$side * $col_store}] $y_gates
-    via1 [segment xr $i] $low
+    via via2 [expr {$side * $col_store}] $y_gates
+    via via3 [expr {$side * $col_store}] $y_gates
+    via via1 [segment xr $i] $low
     hwire m2 $low [expr {$side * $col_pre}] [segment xr $i]
-    via2 [expr {$side * $col_pre}] $low
+    via via2 [expr {$side * $col_pre}] $low
 }
 
 # cross-coupled gates below the row
@@ -515,14 +458,14 @@ set y_c1 [expr {$y_latch - 0.7}]
 set y_c2 [expr {$y_latch - 1.4}]
 set x7 [gate xm7 [expr {$latch_n_nf - 1}]]
 set x8 [gate xm8 0]
-vwire m1 $x8 [pad xm8 bottom] $y_c1 0.26
-via1 $x8 $y_c1
-vwire m1 $x7 [pad xm7 bottom] $y_c2 0.26
-via1 $x7 $y_c2
+vwire m1 $x8 [gatepad xm8 bottom] $y_c1 0.26
+via via1 $x8 $y_c1
+vwire m1 $x7 [gatepad xm7 bottom] $y_c2 0.26
+via via1 $x7 $y_c2
 hwire m2 $y_c1 -$col_sa $x8
 hwire m2 $y_c2 $x7 $col_sa
-via2 -$col_sa $y_c1
-via2 $col_sa $y_c2
+via via2 -$col_sa $y_c1
+via via2 $col_sa $y_c2
 
 # latch pmos, sa_n and sa_p on the odd strips
 set p_finger [expr {$latch_p_w / double($latch_p_nf)}]
@@ -534,10 +477,10 @@ foreach side {top bottom} {
     gatebar xm910 $latch_p_nf [expr {2 * $latch_p_nf - 1}] $side
 }
 set x_bar [expr {([gate xm910 0] + [gate xm910 [expr {$latch_p_nf - 1}]]) / 2}]
-vwire m1 $x_bar [pad xm910 top] $y_c2 0.26
-via1 $x_bar $y_c2
-vwire m1 [expr {-$x_bar}] [pad xm910 top] $y_c1 0.26
-via1 [expr {-$x_bar}] $y_c1
+vwire m1 $x_bar [gatepad xm910 top] $y_c2 0.26
+via via1 $x_bar $y_c2
+vwire m1 [expr {-$x_bar}] [gatepad xm910 top] $y_c1 0.26
+via via1 [expr {-$x_bar}] $y_c1
 strap xm910 0 left
 strap xm910 [expr {2 * $latch_p_nf}] right
 set inner_vdd {}
@@ -568,13 +511,13 @@ foreach name {xm13 xm11 xm12 xm14} k {-2 -1 0 1} {
 }
 
 # clock bar, fed from the axis
-hwire m1 [pad xm13 bottom] [expr {[gate xm13 0] - 0.145}] [expr {[gate xm14 0] + 0.145}] 0.23
-via1 0 [pad xm13 bottom] 1
-via2 0 [pad xm13 bottom]
+hwire m1 [gatepad xm13 bottom] [expr {[gate xm13 0] - 0.145}] [expr {[gate xm14 0] + 0.145}] 0.23
+via via1 0 [gatepad xm13 bottom] $::along
+via via2 0 [gatepad xm13 bottom]
 
 set y_pre_strip [level xm13 0.5]
-mcon 0 $y_pre_strip
-via1 0 $y_pre_strip
+via mcon 0 $y_pre_strip
+via via1 0 $y_pre_strip
 vwire m2 0 $y_pre_strip $y_inner 0.26
 feed [ring xm13 left] $y_pre_strip -$col_vdd
 feed [ring xm14 right] $y_pre_strip $col_vdd
@@ -583,8 +526,8 @@ feed [ring xm14 right] $y_pre_strip $col_vdd
 foreach side {-1 1} name {xm11 xm12} odds [list $odds_n $odds_p] {
     set x [strip $name [outer $name]]
     track xm910 $odds $y_sa [expr {$side * $col_sa}] $x
-    via2 [expr {$side * $col_sa}] $y_sa
-    via1 $x $y_pre_strip
+    via via2 [expr {$side * $col_sa}] $y_sa
+    via via1 $x $y_pre_strip
     vwire m2 $x $y_pre_strip $y_sa 0.26
 }
 
@@ -592,11 +535,11 @@ foreach side {-1 1} name {xm11 xm12} odds [list $odds_n $odds_p] {
 set y_int [expr {$y_pmos - 0.8}]
 foreach side {-1 1} name {xm13 xm14} {
     set x [strip $name [outer $name]]
-    via1 $x $y_pre_strip
+    via via1 $x $y_pre_strip
     vwire m2 $x $y_pre_strip $y_int 0.26
     hwire m2 $y_int [expr {$side * $col_int}] $x
-    via2 [expr {$side * $col_int}] $y_int
-    vwire m3 [expr {$side * $col_int}] $y_int $y_t1
+    via via2 [expr {$side * $col_int}] $y_int
+    vwire m3 [expr {$side * $col_int}] $y_int $y_t1 0.4
 }
 
 # set-reset latch: on each side an inverter, then the nor gate next to the axis
@@ -630,17 +573,17 @@ foreach name {xm16 xm18 xm25 xm21 xm22} {
 
 # gates through the channel between the rows
 foreach p {xm15 xm17 xm23 xm19 xm24 xm20} n {xm16 xm18 xm25 xm21 xm26 xm22} {
-    vwire m1 [gate $p 0] [pad $p bottom] [pad $n top] 0.29
+    vwire m1 [gate $p 0] [gatepad $p bottom] [gatepad $n top] 0.29
 }
 
 # set and reset, from the inverters to the nor gates beside them
 set y_channel [expr {$y_srp - 0.7}]
 foreach p {xm15 xm17} n {xm16 xm18} nor {xm23 xm19} {
     set x [strip $p [inner $p]]
-    via1 $x [level $p 0.5]
-    via1 $x [level $n 0.5]
+    via via1 $x [level $p 0.5]
+    via via1 $x [level $n 0.5]
     vwire m2 $x [level $n 0.5] [level $p 0.5] 0.26
-    via1 [gate $nor 0] $y_channel 1
+    via via1 [gate $nor 0] $y_channel $::along
     hwire m2 $y_channel $x [gate $nor 0]
 }
 
@@ -656,12 +599,12 @@ foreach p {xm24 xm20} n {xm26 xm22} fed {xm20 xm26} side {top bottom} y [list $y
     set xp [strip $p [inner $p]]
     set xn [strip $n [outer $n]]
     set xg [gate $fed 0]
-    via1 $xp [level $p 0.5]
-    via1 $xn [level $n 0.5]
-    via1 $xg [pad $fed $side] 1
+    via via1 $xp [level $p 0.5]
+    via via1 $xn [level $n 0.5]
+    via via1 $xg [gatepad $fed $side] $::along
     vwire m2 $xp [level $p 0.5] $y 0.26
     vwire m2 $xn [level $n 0.5] $y 0.26
-    vwire m2 $xg [pad $fed $side] $y 0.26
+    vwire m2 $xg [gatepad $fed $side] $y 0.26
     hwire m2 $y [tcl::mathfunc::min $xp $xn $xg] [tcl::mathfunc::max $xp $xn $xg]
 }
 hwire m2 $y_under [gate xm26 0] $port_x
@@ -671,11 +614,11 @@ pin dec metal2 [expr {$port_x - 0.2}] $y_under
 set y_sa_feed [expr {$y_over + 0.7}]
 foreach side {-1 1} name {xm15 xm17} {
     set x [gate $name 0]
-    via1 $x [pad $name top] 1
-    vwire m2 $x [pad $name top] $y_sa_feed 0.26
+    via via1 $x [gatepad $name top] $::along
+    vwire m2 $x [gatepad $name top] $y_sa_feed 0.26
     hwire m2 $y_sa_feed $x [expr {$side * $col_sa}]
-    via2 [expr {$side * $col_sa}] $y_sa_feed
-    vwire m3 [expr {$side * $col_sa}] $y_sa_feed $y_t3
+    via via2 [expr {$side * $col_sa}] $y_sa_feed
+    vwire m3 [expr {$side * $col_sa}] $y_sa_feed $y_t3 0.4
 }
 
 # set-reset rings joined along their outer lines
@@ -697,17 +640,15 @@ set y_storage [on_grid [expr {$y_base - 2.0 - $storage_height}]]
 
 # the capacitors mirror each other about the axis, their bottom-plate strips outward
 # each top plate keeps 1.34 um from the other's bottom plate and from the clock column
-box values [um [expr {-0.6 - $storage_width}]] [um $y_storage] [um [expr {-0.6 - $storage_width}]] [um $y_storage]
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xc1 w $storage_w l $storage_l
+device xc1 cap_mim_m3_1 [expr {-0.6 - $storage_width}] $y_storage w $storage_w l $storage_l
 select cell xc1
 sideways
-box values [um 0.6] [um $y_storage] [um 0.6] [um $y_storage]
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xc2 w $storage_w l $storage_l
 select clear
+device xc2 cap_mim_m3_1 0.6 $y_storage w $storage_w l $storage_l
 
 # bottom plates on the preamplifier columns
 foreach side {-1 1} {
-    vwire m3 [expr {$side * $col_pre}] [expr {$y_storage + $storage_height - 0.5}] $low
+    vwire m3 [expr {$side * $col_pre}] [expr {$y_storage + $storage_height - 0.5}] $low 0.4
 }
 
 # switch timing in the middle of the rows, the inn and ref switches to its right
@@ -721,7 +662,7 @@ foreach p {xm34 xm36 xm38 xm40 xm41} n {xm35 xm37 xm39 xm42 xm43} k {0 1 2 3 4} 
     set x [expr {$x_logic + $k * $logic_width}]
     mos $p pfet_01v8 $x $y_p $logic_p_w $logic_p_l $logic_p_nf
     mos $n nfet_01v8 $x [expr {$y_n - ($logic_n_w + 1.57)}] $logic_n_w $logic_n_l $logic_n_nf
-    vwire m1 [gate $p 0] [pad $p bottom] [pad $n top] 0.29
+    vwire m1 [gate $p 0] [gatepad $p bottom] [gatepad $n top] 0.29
 }
 set clamp_width [ring_width $clamp_w $clamp_l $clamp_nf]
 mos xm32 pfet_01v8_lvt [expr {-$col_store + 0.57 - $clamp_width}] $y_p $clamp_w $clamp_l $clamp_nf
@@ -739,95 +680,95 @@ foreach name {xm34 xm36 xm38 xm40 xm41 xm35 xm37 xm39 xm42} {
 set y_hop [expr {$y_p - 0.7}]
 foreach p {xm34 xm36 xm38} n {xm35 xm37 xm39} next {xm36 xm38 xm40} {
     set x [strip $p 1]
-    via1 $x [level $p 0.5]
-    via1 $x [level $n 0.5]
+    via via1 $x [level $p 0.5]
+    via via1 $x [level $n 0.5]
     vwire m2 $x [level $n 0.5] [level $p 0.5] 0.26
     hwire m2 $y_hop $x [expr {$x + 0.39}] 0.26
-    via1 [expr {$x + 0.39}] $y_hop
+    via via1 [expr {$x + 0.39}] $y_hop
     hwire m1 $y_hop [expr {$x + 0.39}] [gate $next 0] 0.26
 }
 
 # nand: parallel pmos, series nmos with pass_series between them
 foreach name {xm40 xm41} {
-    via1 [strip $name 1] [level $name 0.5]
+    via via1 [strip $name 1] [level $name 0.5]
 }
 hwire m2 [level xm40 0.5] [strip xm40 1] [strip xm41 1]
 hwire m1 [level xm42 0.5] [strip xm42 1] [strip xm43 0] 0.23
 strap xm41 0 left
 set x_pass_b [strip xm41 1]
-via1 $x_pass_b [level xm43 0.5]
+via via1 $x_pass_b [level xm43 0.5]
 vwire m2 $x_pass_b [level xm43 0.5] [level xm41 0.5] 0.26
 
 # pass_b to the inn pmos
 hwire m2 $y_hop $x_pass_b [expr {$x_pass_b + 0.39}] 0.26
-via1 [expr {$x_pass_b + 0.39}] $y_hop
+via via1 [expr {$x_pass_b + 0.39}] $y_hop
 hwire m1 $y_hop [expr {$x_pass_b + 0.39}] [gate xm30 0] 0.26
-vwire m1 [gate xm30 0] $y_hop [pad xm30 bottom] 0.26
+vwire m1 [gate xm30 0] $y_hop [gatepad xm30 bottom] 0.26
 
 # az_b and pass across the top of the pmos row
 foreach name {xm32 xm41 xm33} {
-    via1 [gate $name 0] [pad $name top] 1
-    vwire m2 [gate $name 0] [pad $name top] $y_az_b 0.26
-    via2 [gate $name 0] $y_az_b
+    via via1 [gate $name 0] [gatepad $name top] $::along
+    vwire m2 [gate $name 0] [gatepad $name top] $y_az_b 0.26
+    via via2 [gate $name 0] $y_az_b
 }
 vwire m2 [strip xm34 1] [level xm34 0.5] $y_az_b 0.26
-via2 [strip xm34 1] $y_az_b
+via via2 [strip xm34 1] $y_az_b
 hwire m3 $y_az_b [gate xm32 0] [gate xm33 0]
-via1 [gate xm31 0] [pad xm31 top] 1
-vwire m2 [gate xm31 0] [pad xm31 top] $y_pass 0.26
-via2 [gate xm31 0] $y_pass
+via via1 [gate xm31 0] [gatepad xm31 top] $::along
+vwire m2 [gate xm31 0] [gatepad xm31 top] $y_pass 0.26
+via via2 [gate xm31 0] $y_pass
 vwire m2 [strip xm38 1] [level xm38 0.5] $y_pass 0.26
-via2 [strip xm38 1] $y_pass
+via via2 [strip xm38 1] $y_pass
 hwire m3 $y_pass [strip xm38 1] [gate xm31 0]
 
 # pass under the nmos row to the inn nmos
 set y_pass_n [expr {[ring xm29 bottom] - 0.6}]
 vwire m2 [strip xm38 1] $y_pass_n [level xm39 0.5] 0.26
 hwire m2 $y_pass_n [strip xm38 1] [gate xm29 0]
-via1 [gate xm29 0] $y_pass_n
-vwire m1 [gate xm29 0] $y_pass_n [pad xm29 bottom] 0.26
+via via1 [gate xm29 0] $y_pass_n
+vwire m1 [gate xm29 0] $y_pass_n [gatepad xm29 bottom] 0.26
 
 # az from the left edge to the first inverter
-set y_az [pad xm35 bottom]
-via1 [gate xm35 0] $y_az 1
+set y_az [gatepad xm35 bottom]
+via via1 [gate xm35 0] $y_az $::along
 hwire m2 $y_az -$port_x [gate xm35 0]
 pin az metal2 [expr {-$port_x + 0.2}] $y_az
 
 # latch inputs, from the switches up through the top plates to the latch
 foreach name {xm32 xm33} side {-1 1} {
     set x [expr {$side * $col_store}]
-    tower $x [level $name 0.5]
+    stack $x [level $name 0.5] via1 via2 via3
     vwire m4 $x [level $name 0.5] $y_gates 0.3
 }
 
 # inn: both switch devices, down to the right edge
 set x_inn [expr {([strip xm30 0] + [strip xm29 0]) / 2}]
 set y_inn_pin [expr {$y_pass_n - 0.7}]
-stack [strip xm30 0] [level xm30 0.5]
-stack [strip xm29 0] [level xm29 0.2]
+stack [strip xm30 0] [level xm30 0.5] via1 via2
+stack [strip xm29 0] [level xm29 0.2] via1 via2
 vwire m3 $x_inn $y_inn_pin [level xm30 0.5] 0.4
-via2 $x_inn $y_inn_pin
+via via2 $x_inn $y_inn_pin
 hwire m2 $y_inn_pin $x_inn $port_x
 pin inn metal2 [expr {$port_x - 0.2}] $y_inn_pin
 
 # gate_n: the switch side of all three devices, up the right edge to the pair on metal3,
 # where the supply columns shield it from the floating latch inputs
 set y_gate_n [expr {$y_n + 0.6}]
-via1 [strip xm30 1] [level xm30 0.5]
-via1 [strip xm29 1] [level xm29 0.8]
+via via1 [strip xm30 1] [level xm30 0.5]
+via via1 [strip xm29 1] [level xm29 0.8]
 vwire m2 [strip xm30 1] [level xm29 0.8] [level xm30 0.5] 0.26
-via1 [strip xm31 0] [level xm31 0.8]
+via via1 [strip xm31 0] [level xm31 0.8]
 hwire m2 [level xm31 0.8] [strip xm30 1] [strip xm31 0]
 vwire m2 [strip xm31 0] $y_gate_n [level xm31 0.8] 0.26
-via2 [strip xm31 0] $y_gate_n
-via3 [strip xm31 0] $y_gate_n
+via via2 [strip xm31 0] $y_gate_n
+via via3 [strip xm31 0] $y_gate_n
 hwire m4 $y_gate_n [strip xm31 0] $port_x
-via3 $port_x $y_gate_n
+via via3 $port_x $y_gate_n
 vwire m3 $port_x $y_gate_n $y_inn 0.4
 
 # ref to the right edge
 set y_ref [expr {$y_p - 1.0}]
-via1 [strip xm31 1] [level xm31 0.2]
+via via1 [strip xm31 1] [level xm31 0.2]
 vwire m2 [strip xm31 1] $y_ref [level xm31 0.2] 0.26
 hwire m2 $y_ref [strip xm31 1] $port_x
 pin ref metal2 [expr {$port_x - 0.2}] $y_ref
@@ -856,11 +797,11 @@ set y_latch_ref [expr {$y_inn_pin - 0.7}]
 foreach name {xm32 xm33} side {-1 1} {
     set x [strip $name [expr {$side < 0 ? 0 : 1}]]
     set x_drop [expr {$side * ($col_store + 1.1)}]
-    via1 $x [level $name 0.2]
+    via via1 $x [level $name 0.2]
     hwire m2 [level $name 0.2] $x $x_drop 0.28
-    via2 $x_drop [level $name 0.2]
-    vwire m3 $x_drop $y_latch_ref [level $name 0.2]
-    via2 $x_drop $y_latch_ref
+    via via2 $x_drop [level $name 0.2]
+    vwire m3 $x_drop $y_latch_ref [level $name 0.2] 0.4
+    via via2 $x_drop $y_latch_ref
 }
 hwire m2 $y_latch_ref [expr {-$col_store - 1.1}] [expr {$col_store + 1.1}]
 set y_level_row [expr {$y_latch_ref - 0.6}]
@@ -870,18 +811,18 @@ strap xm46 0 left
 strap xm47 0 left
 foreach name {xm46 xm47} {
     set x [strip $name 1]
-    via1 $x [level $name 0.5]
+    via via1 $x [level $name 0.5]
     vwire m2 $x $y_latch_ref [level $name 0.5] 0.26
 }
-via1 [gate xm46 0] [pad xm46 top] 1
-rect m2 [expr {[gate xm46 0] - 0.16}] [expr {[pad xm46 top] - 0.13}] [expr {[strip xm46 1] + 0.13}] [expr {[pad xm46 top] + 0.13}]
-vwire m2 [strip xm46 1] [level xm46 0.5] [pad xm46 top] 0.26
-set y_vbc [pad xm47 bottom]
-via1 [gate xm47 0] $y_vbc 1
+via via1 [gate xm46 0] [gatepad xm46 top] $::along
+rect m2 [expr {[gate xm46 0] - 0.16}] [expr {[gatepad xm46 top] - 0.13}] [expr {[strip xm46 1] + 0.13}] [expr {[gatepad xm46 top] + 0.13}]
+vwire m2 [strip xm46 1] [level xm46 0.5] [gatepad xm46 top] 0.26
+set y_vbc [gatepad xm47 bottom]
+via via1 [gate xm47 0] $y_vbc $::along
 hwire m2 $y_vbc -$port_x [gate xm47 0]
-via2 -$port_x $y_vbc
-via2 -$port_x [pad xm3 bottom]
-vwire m3 -$port_x $y_vbc [pad xm3 bottom]
+via via2 -$port_x $y_vbc
+via via2 -$port_x [gatepad xm3 bottom]
+vwire m3 -$port_x $y_vbc [gatepad xm3 bottom] 0.4
 feed [ring xm47 left] [level xm47 0.5] -$col_vss
 feed [ring xm46 right] [level xm46 0.5] $col_vdd
 rect nwell [expr {[ring xm46 left] - 0.265}] [expr {[ring xm46 bottom] - 0.265}] [expr {[ring xm46 right] + 0.265}] [expr {[ring xm46 top] + 0.265}]
@@ -896,14 +837,14 @@ foreach side {-1 1} {
 hwire m2 $y_base -$col_vss $col_vss
 hwire m2 $y_roof -$col_vdd $col_vdd
 foreach side {-1 1} {
-    via2 [expr {$side * $col_vss}] $y_base
-    via2 [expr {$side * $col_vdd}] $y_roof
+    via via2 [expr {$side * $col_vss}] $y_base
+    via via2 [expr {$side * $col_vdd}] $y_roof
 }
 pin vdd metal3 $col_vdd [expr {$y_roof - 0.2}]
 pin vss metal3 -$col_vss [expr {$y_roof - 0.2}]
 
 # clock down the axis, so that both halves of the latch see it alike
-vwire m3 0 [expr {$y_base - 0.6}] [pad xm4 top]
+vwire m3 0 [expr {$y_base - 0.6}] [gatepad xm4 top] 0.4
 pin clk metal3 0 [expr {$y_base - 0.4}]
 
 box values 0 0 0 0

@@ -38,47 +38,21 @@ drc off
 load csa -force
 set made 0
 
-# drawing helpers, in um
+source layout/draw.tcl
 
-proc snapv {v} { format %.3f [expr {round($v * 200.0) / 200.0}] }
-
-proc rect {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
-    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
-    box values [snapv $x1]um [snapv $y1]um [snapv $x2]um [snapv $y2]um
-    paint $layer
-}
-
-proc pad {layer x y hx hy} { rect $layer [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}] }
-proc hbar {layer y x1 x2 {width 0.3}} { rect $layer $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}] }
-proc vbar {layer x y1 y2 {width 0.3}} { rect $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2 }
-
-proc via {kind x y} {
-    switch $kind {
-        mcon { pad m1 $x $y 0.115 0.145; pad mcon $x $y 0.085 0.085 }
-        via1 { pad m1 $x $y 0.16 0.16; pad m2 $x $y 0.16 0.16; pad via1 $x $y 0.13 0.13 }
-        via2 { pad m2 $x $y 0.185 0.185; pad m3 $x $y 0.185 0.185; pad via2 $x $y 0.14 0.14 }
-        via3 { pad m3 $x $y 0.19 0.19; pad m4 $x $y 0.19 0.19; pad via3 $x $y 0.16 0.16 }
-        via4 { pad m4 $x $y 0.59 0.59; pad m5 $x $y 0.71 0.71; pad via4 $x $y 0.59 0.59 }
-    }
-}
+# magic exits 0 on a Tcl error, so a failed run must not leave the last layout behind
+file delete -force build/gds/csa.gds
 
 # generated devices: made apart from each other, then moved centred on their place
 
-proc make {name device args} {
+proc make {name kind args} {
     incr ::made
-    box values [expr {-200 * $::made}]um -200um [expr {-200 * $::made}]um -200um
-    magic::gencell sky130::sky130_fd_pr__$device $name {*}$args
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    select clear
-    list [expr {($x2 - $x1) * 0.005}] [expr {($y2 - $y1) * 0.005}]
+    lassign [device $name $kind [expr {-200 * $::made}] -200 {*}$args] x1 y1 x2 y2
+    list [expr {$x2 - $x1}] [expr {$y2 - $y1}]
 }
 
 proc centre {name x y width height} {
-    select cell $name
-    move to [snapv [expr {$x - $width / 2.0}]]um [snapv [expr {$y - $height / 2.0}]]um
-    select clear
+    place $name [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}]
 }
 
 proc unit {name device x y args} {
@@ -148,9 +122,9 @@ proc gates {name side y {fingers {}} {at {}}} {
     lassign $fingers first last
     set g [gatey $name $side]
     set reach [expr {[get $name l] < 0.33 ? 0.145 : [get $name l] / 2.0 - 0.02}]
-    hbar m1 $g [expr {[finger $name $first] - $reach}] [expr {[finger $name $last] + $reach}] 0.23
+    hwire m1 $g [expr {[finger $name $first] - $reach}] [expr {[finger $name $last] + $reach}] 0.23
     if {$at eq {}} { set at [expr {([finger $name $first] + [finger $name $last]) / 2.0}] }
-    vbar m1 $at $g $y 0.23
+    vwire m1 $at $g $y 0.23
     via via1 $at $y
 }
 
@@ -159,12 +133,12 @@ proc tie {name side x y} {
     set r [ring $name $side]
     via mcon $x $r
     via via1 $x $r
-    vbar m2 $x $r $y 0.3
+    vwire m2 $x $r $y 0.3
 }
 
 # straps, tracks and trunks
-proc strap {y x1 x2 {width 0.4}} { hbar m2 $y $x1 $x2 $width }
-proc trunk {x y1 y2 {width 0.4}} { vbar m3 $x $y1 $y2 $width }
+proc strap {y x1 x2 {width 0.4}} { hwire m2 $y $x1 $x2 $width }
+proc trunk {x y1 y2 {width 0.4}} { vwire m3 $x $y1 $y2 $width }
 
 # straps of a folding row: the shared device between its two cascodes
 proc row_straps {level y rail x_rail shared casc_a casc_b nets} {
@@ -257,8 +231,8 @@ set top 0.0
 foreach name $rowp { set top [expr {max($top, [get $name height] / 2.0)}] }
 set yvdd [expr {$yp + $top + 0.8}]
 set yvss [expr {$yn - $high - 0.8}]
-hbar m2 $yvdd [expr {$x0 - 2.0}] $xend 0.8
-hbar m2 $yvss [expr {$x0 - 2.0}] $xend 0.8
+hwire m2 $yvdd [expr {$x0 - 2.0}] $xend 0.8
+hwire m2 $yvss [expr {$x0 - 2.0}] $xend 0.8
 rect nwell [left fold] [bottom fold] [right xm6] [top fold]
 rect nwell [left xm26] [expr {$yp - 2.5}] [right xm33] [expr {$yp + 2.5}]
 foreach name $rowp { tie $name top [get $name x] $yvdd }
@@ -331,8 +305,8 @@ via via2 $chx(f1) $pxy(0)
 via via2 $chx(f2) $pxy(1)
 via via2 $chx(s2) $nxy(4)
 via via2 $chx(s1) $nxy(5)
-vbar m2 $chx(s1) $sn(s1) $nxy(5) 0.37
-vbar m2 $chx(s2) $sn(s2) $nxy(4) 0.37
+vwire m2 $chx(s1) $sn(s1) $nxy(5) 0.37
+vwire m2 $chx(s2) $sn(s2) $nxy(4) 0.37
 
 # booster gates
 gates xm26 bottom $track(1)
@@ -371,8 +345,8 @@ foreach name {d1l d1r d2l d2r} x [list -$offset $offset -$offset $offset] y [lis
 }
 set ringl [expr {[left d1l] - 0.5}]
 set ringr [expr {[right d1r] + 0.5}]
-box values [snapv [expr {($ringl + $ringr) / 2.0}]]um [snapv [expr {($ringtop + $ringbot) / 2.0}]]um \
-    [snapv [expr {($ringl + $ringr) / 2.0}]]um [snapv [expr {($ringtop + $ringbot) / 2.0}]]um
+box values [um [expr {($ringl + $ringr) / 2.0}]] [um [expr {($ringtop + $ringbot) / 2.0}]] \
+    [um [expr {($ringl + $ringr) / 2.0}]] [um [expr {($ringtop + $ringbot) / 2.0}]]
 sky130::guard_ring [expr {$ringr - $ringl}] [expr {$ringtop - $ringbot}] \
     [dict merge $sky130::ruleset {plus_diff_type psd plus_contact_type psc sub_type psub full_metal 1}]
 # the ring drawer leaves its own outline on the cell as an abutment box
@@ -380,7 +354,7 @@ property FIXED_BBOX {}
 foreach x [list [get d1l x] $xpair [get d1r x]] {
     via mcon $x $ringtop
     via via1 $x $ringtop
-    vbar m2 $x $ringtop $yvss
+    vwire m2 $x $ringtop $yvss
 }
 
 # pair dummies on vss
@@ -389,7 +363,7 @@ foreach name {d1l d1r d2l d2r} side {top top bottom bottom} {
     set inner [expr {[get $name y] + ($side eq "top" ? 1 : -1) * ([half $name] - 0.3)}]
     rect m1 [expr {[column $name 0] - 0.115}] $inner [expr {[column $name 1] + 0.115}] $g
     set r [expr {$side eq "top" ? $ringtop : $ringbot}]
-    vbar m1 [get $name x] $g $r 0.23
+    vwire m1 [get $name x] $g $r 0.23
     via mcon [get $name x] $r
 }
 
@@ -404,7 +378,7 @@ for {set j 0} {$j < $nf} {incr j} {
     foreach row {row1 row2} side {bottom top} a [list $a1 [expr {!$a1}]] shift [list -$stub $stub] {
         set x [expr {[finger $row $j] + $shift}]
         set y [expr {$a ? $yg : $yr}]
-        vbar m1 $x [gatey $row $side] $y 0.23
+        vwire m1 $x [gatey $row $side] $y 0.23
         via via1 $x $y
     }
 }
@@ -459,7 +433,7 @@ strap [expr {$ytail - $h}] [column tail 1] $xts
 trunk $xts $yvss2 [expr {$ytail - $h}]
 via via2 $xts [expr {$ytail - $h}]
 via via2 $xts $yvss2
-hbar m2 $yvss2 [expr {$x0 - 2.0}] [expr {$xts + 1.0}] 0.8
+hwire m2 $yvss2 [expr {$x0 - 2.0}] [expr {$xts + 1.0}] 0.8
 tie tail bottom [expr {[right tail] - 1.2}] $yvss2
 
 # feedback array with a dummy ring on vss
@@ -483,14 +457,14 @@ for {set j 1} {$j < 5} {incr j} {
     rect m3 [expr {$cx(1) - 3.035}] [expr {$cy($j) - 1.705}] [expr {$cx(8) + 2.435}] [expr {$cy($j) + 1.705}]
 }
 for {set i 1} {$i < 9} {incr i} {
-    vbar m3 [expr {$cx($i) + 2.175}] $cy(1) $cy(4) 0.8
+    vwire m3 [expr {$cx($i) + 2.175}] $cy(1) $cy(4) 0.8
 }
 
 # vss shield over the array
 set sheet [list [expr {$cx(0) - 3.2}] [expr {$cy(0) - 2.205}] [expr {$cx(9) + 3.2}] [expr {$cy(5) + 2.205}]]
 rect m4 {*}$sheet
 proc hole {x1 y1 x2 y2} {
-    box values [snapv $x1]um [snapv $y1]um [snapv $x2]um [snapv $y2]um
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
     erase m4
 }
 for {set i 1} {$i < 9} {incr i} {
@@ -509,13 +483,13 @@ for {set i 1} {$i < 9} {incr i} {
 set yfb [expr {$cy(5) + 1.705 + 1.5}]
 set yfbw [expr {$cy(0) - 1.705 - 1.5}]
 for {set i 1} {$i < 9} {incr i} {
-    vbar m4 $xe($i) [expr {min($cy(1), $ye($i))}] [expr {max($cy(4), $ye($i))}] 0.3
+    vwire m4 $xe($i) [expr {min($cy(1), $ye($i))}] [expr {max($cy(4), $ye($i))}] 0.3
     via via4 $xe($i) $ye($i)
     set toward [expr {$i in $fine ? 1 : -1}]
-    vbar m5 $xe($i) [expr {$ye($i) - 0.8 * $toward}] [expr {$i in $fine ? $yfb + 0.8 : $yfbw - 0.8}] 1.6
+    vwire m5 $xe($i) [expr {$ye($i) - 0.8 * $toward}] [expr {$i in $fine ? $yfb + 0.8 : $yfbw - 0.8}] 1.6
 }
-hbar m5 $yfb [expr {$xe(4) - 0.8}] [expr {$xe(5) + 0.8}] 1.6
-hbar m5 $yfbw [expr {$xe(1) - 0.8}] [expr {$cx(9) + 4.0}] 1.6
+hwire m5 $yfb [expr {$xe(4) - 0.8}] [expr {$xe(5) + 0.8}] 1.6
+hwire m5 $yfbw [expr {$xe(1) - 0.8}] [expr {$cx(9) + 4.0}] 1.6
 
 # out to the amplifier
 set xin [expr {$cx(1) - 2.735}]
@@ -571,23 +545,23 @@ foreach name $lower { put $name [get $name x] [expr {$ynrail + 0.6 + [get $name 
 set deep 0.0
 foreach name $switches { set deep [expr {max($deep, [get $name height])}] }
 rect nwell [left xm18] [expr {$ysw - $deep}] [right xm23] $ysw
-box values [snapv [expr {[left xm12] - 0.5}]]um [snapv [expr {$ysw - [get xm12 height] - 0.5}]]um \
-    [snapv [expr {[right xm12] + 0.5}]]um [snapv [expr {$ysw + 0.5}]]um
+box values [um [expr {[left xm12] - 0.5}]] [um [expr {$ysw - [get xm12 height] - 0.5}]] \
+    [um [expr {[right xm12] + 0.5}]] [um [expr {$ysw + 0.5}]]
 erase nwell
 
 # bl
 set ybl [expr {[coltop xm11] - 0.35}]
 set ybridge [expr {$ysw + 0.35}]
 set xbl [ring xm11 right]
-hbar m1 [middle xm11] [column xm11 1] $xbl 0.23
-vbar m1 $xbl [middle xm11] $ybridge 0.23
+hwire m1 [middle xm11] [column xm11 1] $xbl 0.23
+vwire m1 $xbl [middle xm11] $ybridge 0.23
 via via1 $xbl $ybl
 via via1 $xbl $ybridge
 foreach name {xm13 xm37} { tap $name 0 $ybl; tap $name 1 $ybl }
 tap xm14 0 $ybl
 strap $ybl $xbl [column xm14 0] 0.32
-foreach name {xm13 xm37} { hbar m1 $ybl [column $name 0] [column $name 1] 0.32 }
-vbar m1 [column xm12 1] [expr {[coltop xm12] - 0.2}] $ybridge 0.23
+foreach name {xm13 xm37} { hwire m1 $ybl [column $name 0] [column $name 1] 0.32 }
+vwire m1 [column xm12 1] [expr {[coltop xm12] - 0.2}] $ybridge 0.23
 via via1 [column xm12 1] $ybridge
 strap $ybridge [column xm12 1] $xbl 0.3
 via via2 [get xm13 x] $ybl
@@ -599,12 +573,12 @@ set xov [expr {$xend + 1.0}]
 set xcv [expr {$xend + 2.0}]
 set yo [expr {[colbottom xm11] + 0.3}]
 set xout [ring xm11 left]
-hbar m1 [middle xm11] [column xm11 0] $xout 0.23
-vbar m1 $xout [middle xm11] $yo 0.23
+hwire m1 [middle xm11] [column xm11 0] $xout 0.23
+vwire m1 $xout [middle xm11] $yo 0.23
 via via1 $xout $yo
 tap xm18 1 $yo
 strap $yo $xov $xout 0.3
-hbar m1 [middle xm12] [column xm18 1] [column xm12 0] 0.23
+hwire m1 [middle xm12] [column xm18 1] [column xm12 0] 0.23
 via via2 $xov $yo
 trunk $xov $yout $yo
 via via2 $xov $yout
@@ -622,7 +596,7 @@ tap xm15 0 $yf
 tap xm15 1 $yf
 tap xm16 0 $yf
 strap $yf [column xm14 1] [column xm16 0] 0.32
-hbar m1 $yf [column xm15 0] [column xm15 1] 0.32
+hwire m1 $yf [column xm15 0] [column xm15 1] 0.32
 via via2 [get xm15 x] $yf
 trunk [get xm15 x] $yfb $yf
 via via3 [get xm15 x] $yfb
@@ -637,16 +611,16 @@ tap xm17 1 [middle xm17]
 via via2 [column xm17 1] [middle xm17]
 via via3 [column xm17 1] [middle xm17]
 set xriser [expr {$cx(9) + 3.2}]
-hbar m4 [middle xm17] [column xm17 1] $xriser 0.6
+hwire m4 [middle xm17] [column xm17 1] $xriser 0.6
 via via4 $xriser [middle xm17]
-vbar m5 $xriser [expr {$yfbw - 0.8}] [expr {[middle xm17] + 0.8}] 1.6
+vwire m5 $xriser [expr {$yfbw - 0.8}] [expr {[middle xm17] + 0.8}] 1.6
 
 # shields over the reset gates, tied to their rings
 foreach name {xm11 xm12} {
     set x [get $name x]
     set low [expr {[colbottom $name] + 0.1}]
-    vbar li $x $low [ring $name top] 0.17
-    vbar m1 $x $low [ring $name top] 0.14
+    vwire li $x $low [ring $name top] 0.17
+    vwire m1 $x $low [ring $name top] 0.14
     via mcon $x [ring $name top]
 }
 
@@ -680,27 +654,27 @@ strap $tline(wide) [get xm23 x] $xlines 0.3
 
 # switch supplies
 set yvdds [expr {$ysw + 1.3}]
-hbar m2 $yvdds [expr {$xend + 3.0}] $xlines 0.6
-hbar m2 $ynrail [expr {$xend + 4.5}] $xlines 0.6
+hwire m2 $yvdds [expr {$xend + 3.0}] $xlines 0.6
+hwire m2 $ynrail [expr {$xend + 4.5}] $xlines 0.6
 # ring ties above the column tops
 foreach name {xm37 xm14 xm15 xm16} {
     set x [get $name x]
-    vbar li $x [ring $name top] [expr {$ysw + 0.45}] 0.17
+    vwire li $x [ring $name top] [expr {$ysw + 0.45}] 0.17
     via mcon $x [expr {$ysw + 0.45}]
     via via1 $x [expr {$ysw + 0.45}]
-    vbar m2 $x [expr {$ysw + 0.45}] $yvdds
+    vwire m2 $x [expr {$ysw + 0.45}] $yvdds
 }
 foreach name {xm19 xm21 xm23} {
-    vbar m1 [column $name 0] [coltop $name] [ring $name top] 0.23
+    vwire m1 [column $name 0] [coltop $name] [ring $name top] 0.23
     via mcon [column $name 0] [ring $name top]
     via via1 [column $name 0] [ring $name top]
-    vbar m2 [column $name 0] [ring $name top] $yvdds
+    vwire m2 [column $name 0] [ring $name top] $yvdds
 }
 foreach name {xm17 xm20 xm22 xm24} {
-    vbar m1 [column $name 0] [colbottom $name] [ring $name bottom] 0.23
+    vwire m1 [column $name 0] [colbottom $name] [ring $name bottom] 0.23
     via mcon [column $name 0] [ring $name bottom]
     via via1 [column $name 0] [ring $name bottom]
-    vbar m2 [column $name 0] [ring $name bottom] $ynrail
+    vwire m2 [column $name 0] [ring $name bottom] $ynrail
 }
 set xt12 [expr {[get xm12 x] + 0.45}]
 via mcon $xt12 [ring xm12 bottom]
@@ -708,9 +682,9 @@ via via1 $xt12 [ring xm12 bottom]
 via via2 $xt12 [ring xm12 bottom]
 trunk $xt12 $ynrail [ring xm12 bottom]
 via via2 $xt12 $ynrail
-hbar m2 $ynrail $xt12 [expr {$xend + 4.5}] 0.6
+hwire m2 $ynrail $xt12 [expr {$xend + 4.5}] 0.6
 # vss bar between the bl bridge and the out strap
-hbar m2 [ring xm12 bottom] [expr {[left xm12] + 0.3}] [expr {$xout + 0.6}] 0.3
+hwire m2 [ring xm12 bottom] [expr {[left xm12] + 0.3}] [expr {$xout + 0.6}] 0.3
 
 # load capacitors
 
@@ -725,9 +699,9 @@ rect m3 $first [expr {$yres - $hres / 2.0}] [expr {$first + $wres}] [expr {$yres
 set ybar [expr {$yres - $hres / 2.0 - 1.0}]
 for {set k 0} {$k < $units} {incr k} {
     set xc [expr {$first + $k * $pitch + 0.2 + [lindex $size(cres) 0] / 2.0}]
-    vbar m4 $xc $ybar [expr {$yres - $hres / 2.0 + 1.0}] 1.0
+    vwire m4 $xc $ybar [expr {$yres - $hres / 2.0 + 1.0}] 1.0
 }
-hbar m4 $ybar [expr {$first + 0.2 + [lindex $size(cres) 0] / 2.0 - 0.5}] \
+hwire m4 $ybar [expr {$first + 0.2 + [lindex $size(cres) 0] / 2.0 - 0.5}] \
     [expr {max($xcv, $first + ($units - 1) * $pitch + 0.2 + [lindex $size(cres) 0] / 2.0) + 0.5}] 1.0
 
 proc mim {name width x y} {
@@ -743,7 +717,7 @@ proc strip {name} { expr {[get $name x] + ([get $name w] + 1.86) / 2.0 - 0.26} }
 
 set xcap [expr {$xch + 0.4}]
 mim xcout $size(cout) [expr {$xcap + ($size(cout) + 1.86) / 2.0}] [expr {$yout - 2.5 - $size(cout) / 2.0 - 0.2}]
-vbar m4 [plate xcout] [expr {[edge xcout top] - 1.0}] $yout 1.0
+vwire m4 [plate xcout] [expr {[edge xcout top] - 1.0}] $yout 1.0
 via via3 [plate xcout] $yout
 via via2 [plate xcout] $yout
 pad m3 [plate xcout] $yout 0.3 0.3
@@ -757,41 +731,41 @@ foreach name {xcga xcgc} k {2 3} dy {0.8 1.5} {
     set yv [expr {$yvdd + $dy}]
     trunk $dx($k) $pxy($k) $yv
     via via3 $dx($k) $yv
-    hbar m4 $yv $dx($k) [plate $name] 0.6
-    vbar m4 [plate $name] $yv [expr {[edge $name bottom] + 1.0}] 0.6
+    hwire m4 $yv $dx($k) [plate $name] 0.6
+    vwire m4 [plate $name] $yv [expr {[edge $name bottom] + 1.0}] 0.6
 }
 
 # vss spine
 set xvb [expr {$xend + 4.5}]
 set ytopres [expr {$yres + $hres / 2.0}]
-vbar m4 $xvb [expr {$ytopres + 0.3}] [edge xcgc top] 1.0
-hbar m4 [get xcgc y] [strip xcgc] $xvb 0.6
-hbar m4 [get xcout y] [strip xcout] $xvb 0.6
-hbar m4 $yout $xvb [lindex $sheet 0] 1.0
+vwire m4 $xvb [expr {$ytopres + 0.3}] [edge xcgc top] 1.0
+hwire m4 [get xcgc y] [strip xcgc] $xvb 0.6
+hwire m4 [get xcout y] [strip xcout] $xvb 0.6
+hwire m4 $yout $xvb [lindex $sheet 0] 1.0
 set xgap [expr {$first + int(($xvb - $first) / $pitch) * $pitch - 0.6}]
-hbar m4 [expr {$ytopres + 0.8}] $xgap $xvb 1.0
-vbar m3 $xgap [expr {$ytopres - 0.2}] [expr {$ytopres + 1.2}] 0.8
+hwire m4 [expr {$ytopres + 0.8}] $xgap $xvb 1.0
+vwire m3 $xgap [expr {$ytopres - 0.2}] [expr {$ytopres + 1.2}] 0.8
 via via3 $xgap [expr {$ytopres + 0.8}]
 set ycr [expr {$ytopres + 2.2}]
 trunk $xcv $ycr $yc
 via via3 $xcv $ycr
 set k [expr {int(($xcv - $first) / $pitch) - 1}]
 set xc [expr {$first + $k * $pitch + 0.2 + [lindex $size(cres) 0] / 2.0}]
-hbar m4 $ycr $xc $xcv 0.6
-vbar m4 $xc [expr {$ytopres - 1.0}] $ycr 0.6
+hwire m4 $ycr $xc $xcv 0.6
+vwire m4 $xc [expr {$ytopres - 1.0}] $ycr 0.6
 foreach y [list $ynrail $yvss] {
     via via2 $xvb $y
     via via3 $xvb $y
     pad m3 $xvb $y 0.3 0.3
 }
-hbar m2 $yvss $xend $xvb 0.8
-vbar m3 [expr {$x0 - 1.7}] $yvss2 $yvss 0.6
+hwire m2 $yvss $xend $xvb 0.8
+vwire m3 [expr {$x0 - 1.7}] $yvss2 $yvss 0.6
 via via2 [expr {$x0 - 1.7}] $yvss2
 via via2 [expr {$x0 - 1.7}] $yvss
 
 # vdd to the switches
 set xvd [expr {$xend + 3.0}]
-hbar m2 $yvdd $xend $xvd 0.8
+hwire m2 $yvdd $xend $xvd 0.8
 trunk $xvd $yvdd $yvdds 0.6
 via via2 $xvd $yvdd
 via via2 $xvd $yvdds
@@ -802,32 +776,41 @@ set xpin [expr {[get xm13 x] - 0.6}]
 via via2 $xrise $yg
 via via3 $xrise $yg
 pad m3 $xrise $yg 0.3 0.3
-vbar m4 $xrise $yg $yrun 0.3
+vwire m4 $xrise $yg $yrun 0.3
 via via3 $xrise $yrun
-hbar m3 $yrun $xrise $xpin 0.3
+hwire m3 $yrun $xrise $xpin 0.3
 # vdd strip under the run shields it from out and the switch gates
-hbar m3 $yvdds [expr {$xov - 1.0}] [expr {$xpin - 0.2}] 0.3
+hwire m3 $yvdds [expr {$xov - 1.0}] [expr {$xpin - 0.2}] 0.3
 
 # ports
-proc port {name layer x y} {
-    box values [snapv $x]um [snapv $y]um [snapv $x]um [snapv $y]um
-    label $name c $layer
-}
-port vdd m2 [expr {$x0 - 1.5}] $yvdd
-port vss m2 [expr {$x0 - 1.5}] $yvss
-port vbp m2 [expr {$xport + 0.2}] $track(0)
-port vcp m2 [expr {$xport + 0.2}] $track(1)
-port vbn m2 [expr {$xport + 0.2}] $track(3)
-port vcn m2 [expr {$xport + 0.2}] $track(5)
-port gate m3 [expr {$xpin - 0.2}] $yrun
-port ref m2 [expr {$ringr + 0.8}] $yr
-port out m2 [expr {$xch + 0.2}] $yout
-port bl m3 [get xm13 x] [expr {$ytop - 0.2}]
-port rst m2 [expr {$xlines - 0.2}] $tline(rst)
-port hold m2 [expr {$xlines - 0.2}] $tline(hold)
-port wide m2 [expr {$xlines - 0.2}] $tline(wide)
+pin vdd m2 [expr {$x0 - 1.5}] $yvdd
+pin vss m2 [expr {$x0 - 1.5}] $yvss
+pin vbp m2 [expr {$xport + 0.2}] $track(0)
+pin vcp m2 [expr {$xport + 0.2}] $track(1)
+pin vbn m2 [expr {$xport + 0.2}] $track(3)
+pin vcn m2 [expr {$xport + 0.2}] $track(5)
+pin gate m3 [expr {$xpin - 0.2}] $yrun
+pin ref m2 [expr {$ringr + 0.8}] $yr
+pin out m2 [expr {$xch + 0.2}] $yout
+pin bl m3 [get xm13 x] [expr {$ytop - 0.2}]
+pin rst m2 [expr {$xlines - 0.2}] $tline(rst)
+pin hold m2 [expr {$xlines - 0.2}] $tline(hold)
+pin wide m2 [expr {$xlines - 0.2}] $tline(wide)
 
 select top cell
 file mkdir build/gds
 gds write build/gds/csa.gds
+
+# a Tcl error above stops the script before this check, and leaves no GDS behind
+set missing {}
+foreach name {vdd vss vbp vcp vbn vcn gate ref out bl rst hold wide} {
+    if {[port $name index] eq ""} {
+        lappend missing $name
+    }
+}
+if {![file exists build/gds/csa.gds] || [llength $missing]} {
+    puts stderr "layout/csa.tcl: no GDS, or ports missing: $missing"
+    file delete -force build/gds/csa.gds
+    exit 1
+}
 quit -noprompt
