@@ -3,9 +3,9 @@ export PDK ?= sky130A
 export FLOW_HOME ?= /opt/orfs/flow
 export TMPDIR := /tmp
 
-cells := synapse csa bias comparator
+cells := synapse bitline csa bias comparator
 netlists := $(cells:%=build/xschem/%.spice)
-drawn := csa comparator
+drawn := csa comparator bitline
 layouts := $(drawn:%=build/gds/%.gds)
 
 .PHONY: all netlists layouts pictures plots logic flow demo check test signoff crossings mismatch split model-records clean
@@ -35,6 +35,7 @@ build/gds/%.gds: layout/%.tcl
 # pictures of the layouts for the documents, drawn by KLayout, whose scripts are Python
 picture_size_csa := 640 500
 picture_size_comparator := 200 940
+picture_size_bitline := 110 1200
 
 pictures: $(drawn:%=doc/%_layout.png)
 

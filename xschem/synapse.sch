@@ -80,7 +80,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 150 0 0 {name=C1 model=cap_mim_m3_1 W=3.0
 C {devices/lab_pin.sym} 2300 120 0 0 {name=l49 sig_type=std_logic lab=bl}
 C {devices/lab_pin.sym} 2300 180 0 0 {name=l50 sig_type=std_logic lab=plate}
 T {one 20 fF unit, top plate on the bitline} 2370 130 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2700 150 0 0 {name=C2 m=1 value=0.33f}
-C {devices/lab_pin.sym} 2700 120 0 0 {name=l51 sig_type=std_logic lab=bl}
-C {devices/lab_pin.sym} 2700 180 0 0 {name=l52 sig_type=std_logic lab=plate}
-T {estimated strap of the drawn unit: its top-plate metal4 over the bottom plate, 0.33 fF as extracted per unit of the csa's feedback array, so that the charge a count keeps its ratio to Cf} 2770 130 0 0 0.2 0.2 {}
