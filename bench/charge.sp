@@ -1,4 +1,4 @@
-synapse charge a count against eight feedback units
+charge of one count on the bitline against eight feedback units
 
 * supply and plate levels as the column fixture sets them
 vdd vdd 0 {vdd}
@@ -19,7 +19,8 @@ rw bits_source w 1k
 vdrive drive_source 0 pwl(0 0 20n 0 21n {vdd})
 xdrive drive_source 0 0 vdd vdd drive sky130_fd_sc_hd__buf_1
 
-xsyn in w drive plate_lo plate_hi bl vdd 0 synapse
+* the count on the first synapse, the other seven idle
+xbl in 0 0 0 0 0 0 0 w 0 0 0 0 0 0 0 drive plate_lo plate_hi bl vdd 0 bitline
 
 * one feedback unit with its strap, stepped by the same 0.5 V
 vunit unit_step 0 pwl(0 0.10 20n 0.10 21n 0.60)

@@ -16,72 +16,8 @@ vthresh thresh_source 0 0.9
 rthresh thresh_source thresh 1k
 cthresh thresh 0 10p
 
-* bitline, 64 rows and 50 fF of wire
-xrow0 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xrow1 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xrow2 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xrow3 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xrow4 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xrow5 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xrow6 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xrow7 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xrow8 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xrow9 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xrow10 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xrow11 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xrow12 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xrow13 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xrow14 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xrow15 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xrow16 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xrow17 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xrow18 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xrow19 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xrow20 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xrow21 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xrow22 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xrow23 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xrow24 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xrow25 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xrow26 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xrow27 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xrow28 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xrow29 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xrow30 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xrow31 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xrow32 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xrow33 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xrow34 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xrow35 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xrow36 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xrow37 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xrow38 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xrow39 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xrow40 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xrow41 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xrow42 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xrow43 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xrow44 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xrow45 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xrow46 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xrow47 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xrow48 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xrow49 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xrow50 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xrow51 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xrow52 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xrow53 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xrow54 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xrow55 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xrow56 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xrow57 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xrow58 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xrow59 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xrow60 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xrow61 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xrow62 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xrow63 bl plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-cwire bl 0 50f
+* bitline, every synapse idle on the low plate level
+xbitline 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 plate plate bl vdd 0 bitline
 
 * one supply ammeter a cell
 vsense_bias vdd vdd_bias 0

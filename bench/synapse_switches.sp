@@ -14,91 +14,24 @@ cref_hi vplate_hi 0 10p
 * bitline held at the summing-node level
 vsum sum 0 1.15 ac 1
 rsum sum bl 1k
-cwire bl 0 50f
 
-* input and weight bits, drive from phi_int rising
+* input and weight bits of the first synapse, drive from phi_int rising
 vin in_drive 0 {vdd}
 rin in_drive in 500
 vw w_drive 0 {vdd}
 rw w_drive w 500
-vdrive drive_src 0 pulse({drive_held*vdd} {vdd} 169.5n 1n 1n 330n 500n)
+vdrive drive_src 0 pulse({drive_held*vdd} {vdd} 19.5n 1n 1n 330n 500n)
 rdrive drive_src drive 500
 
-xdut in w drive dut_lo dut_hi bl vdd 0 synapse
+* the first synapse is measured, the other seven idle
+xbl in 0 0 0 0 0 0 0 w 0 0 0 0 0 0 0 drive dut_lo dut_hi bl vdd 0 bitline
 vsense_lo vplate_lo dut_lo 0
 vsense_hi vplate_hi dut_hi 0
-
-* the other seven synapses of the column, bits clear
-x1 0 0 drive vplate_lo vplate_hi bl vdd 0 synapse
-x2 0 0 drive vplate_lo vplate_hi bl vdd 0 synapse
-x3 0 0 drive vplate_lo vplate_hi bl vdd 0 synapse
-x4 0 0 drive vplate_lo vplate_hi bl vdd 0 synapse
-x5 0 0 drive vplate_lo vplate_hi bl vdd 0 synapse
-x6 0 0 drive vplate_lo vplate_hi bl vdd 0 synapse
-x7 0 0 drive vplate_lo vplate_hi bl vdd 0 synapse
-
-* unused rows
-xc1 bl vplate_lo sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xc2 bl vplate_lo sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xc3 bl vplate_lo sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xc4 bl vplate_lo sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xc5 bl vplate_lo sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xc6 bl vplate_lo sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xc7 bl vplate_lo sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xc8 bl vplate_lo sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xc9 bl vplate_lo sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xc10 bl vplate_lo sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xc11 bl vplate_lo sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xc12 bl vplate_lo sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xc13 bl vplate_lo sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xc14 bl vplate_lo sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xc15 bl vplate_lo sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xc16 bl vplate_lo sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xc17 bl vplate_lo sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xc18 bl vplate_lo sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xc19 bl vplate_lo sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xc20 bl vplate_lo sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xc21 bl vplate_lo sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xc22 bl vplate_lo sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xc23 bl vplate_lo sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xc24 bl vplate_lo sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xc25 bl vplate_lo sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xc26 bl vplate_lo sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xc27 bl vplate_lo sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xc28 bl vplate_lo sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xc29 bl vplate_lo sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xc30 bl vplate_lo sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xc31 bl vplate_lo sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xc32 bl vplate_lo sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xc33 bl vplate_lo sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xc34 bl vplate_lo sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xc35 bl vplate_lo sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xc36 bl vplate_lo sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xc37 bl vplate_lo sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xc38 bl vplate_lo sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xc39 bl vplate_lo sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xc40 bl vplate_lo sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xc41 bl vplate_lo sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xc42 bl vplate_lo sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xc43 bl vplate_lo sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xc44 bl vplate_lo sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xc45 bl vplate_lo sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xc46 bl vplate_lo sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xc47 bl vplate_lo sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xc48 bl vplate_lo sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xc49 bl vplate_lo sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xc50 bl vplate_lo sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xc51 bl vplate_lo sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xc52 bl vplate_lo sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xc53 bl vplate_lo sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xc54 bl vplate_lo sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xc55 bl vplate_lo sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
-xc56 bl vplate_lo sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
 
 * the plate must be resolved to 0.1 mV of a 0.5 V step
 .option reltol=1e-5
 
-.save v(xdut.plate) v(dut_hi) v(dut_lo) i(vsense_hi) i(vsense_lo)
+.save v(xbl.xsyn0.plate) v(dut_hi) v(dut_lo) v(bl) i(vsense_hi)
 
 .control
 alterparam drive_held = 1
@@ -107,7 +40,7 @@ foreach level 0.550 0.575 0.600 0.625 0.650
   alterparam plate_level = $level
   reset
   ac lin 1 100k 100k
-  let ron = real((v(xdut.plate) - v(dut_hi)) / i(vsense_hi))
+  let ron = real((v(xbl.xsyn0.plate) - v(dut_hi)) / i(vsense_hi))
   let ron = abs(ron)
   let worst = $ron_hi
   if ron > worst
@@ -116,6 +49,15 @@ foreach level 0.550 0.575 0.600 0.625 0.650
 end
 echo "ron_hi_ohm = $ron_hi"
 
+* The plate_lo pin also feeds the load units and the idle synapses, so the plate_lo
+* gate's current is the unit's admittance, taken here through the plate_hi gate,
+* times the voltage across the unit.
+let unit_y = -i(vsense_hi) / (v(bl) - v(xbl.xsyn0.plate))
+let unit_re = real(unit_y)
+let unit_im = imag(unit_y)
+set unit_re = "$&unit_re"
+set unit_im = "$&unit_im"
+
 alterparam sweep_hi = 0
 alterparam drive_held = 0
 set ron_lo = 0
@@ -123,7 +65,9 @@ foreach level 0.050 0.075 0.100 0.125 0.150
   alterparam plate_level = $level
   reset
   ac lin 1 100k 100k
-  let ron = real((v(xdut.plate) - v(dut_lo)) / i(vsense_lo))
+  let unit_y = $unit_re + j($unit_im)
+  let gate_current = unit_y * (v(bl) - v(xbl.xsyn0.plate))
+  let ron = real((v(xbl.xsyn0.plate) - v(dut_lo)) / gate_current)
   let ron = abs(ron)
   let worst = $ron_lo
   if ron > worst
@@ -135,9 +79,9 @@ echo "ron_lo_ohm = $ron_lo"
 alterparam sweep_hi = 1
 alterparam plate_level = 0.60
 reset
-tran 10p 400n
-linearize v(xdut.plate) v(dut_hi)
-let error = abs(v(xdut.plate) - v(dut_hi))
+tran 10p 120n
+linearize v(xbl.xsyn0.plate) v(dut_hi)
+let error = abs(v(xbl.xsyn0.plate) - v(dut_hi))
 let index = length(error) - 1
 while error[index] < 0.1m
   let index = index - 1
@@ -145,8 +89,8 @@ while error[index] < 0.1m
     break
   end
 end
-let settle = 1e9 * time[index + 1] - 170
-if index > 17000
+let settle = 1e9 * time[index + 1] - 20
+if index > 2000
   echo "plate_settle_ns = $&settle"
 end
 .endc

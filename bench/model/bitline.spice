@@ -1,5 +1,3 @@
-.include ../../netlist/column.spice
-
 vdd vdd 0 {vdd}
 vplo plate_lo_source 0 0.10
 rplo plate_lo_source plate_lo 50

@@ -17,7 +17,8 @@ rw bits_source w 1k
 vdrive drive_source 0 pwl(0 0 20n 0 21n {vdd})
 xdrive drive_source 0 0 vdd vdd drive sky130_fd_sc_hd__buf_1
 
-xsyn in w drive plate_lo plate_hi bl vdd 0 synapse
+* the count on the first synapse, the other seven idle
+xbl in 0 0 0 0 0 0 0 w 0 0 0 0 0 0 0 drive plate_lo plate_hi bl vdd 0 bitline
 
 * The source's current is integrated on 1 pF, 1 mV a femtocoulomb. A measure
 * that integrates the current itself misses most of the fast edge's charge.
@@ -26,10 +27,11 @@ ccharge charge 0 1p
 rcharge charge 0 1e15
 
 .control
-save v(charge) v(xsyn.plate)
+* the settled plate sits at the pin levels, which stay probed when the bitline is extracted
+save v(charge) v(plate_lo) v(plate_hi)
 tran 0.1n 120n
-meas tran plate_low find v(xsyn.plate) at=19n
-meas tran plate_high find v(xsyn.plate) at=119n
+meas tran plate_low find v(plate_lo) at=19n
+meas tran plate_high find v(plate_hi) at=119n
 meas tran charge_before find v(charge) at=19n
 meas tran charge_after find v(charge) at=119n
 .endc
