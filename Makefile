@@ -8,11 +8,11 @@ netlists := $(cells:%=build/xschem/%.spice)
 drawn := csa comparator
 layouts := $(drawn:%=build/gds/%.gds)
 
-.PHONY: all netlists layouts pictures plots logic flow demo check test signoff crossings mismatch split model-records clean
+.PHONY: all netlists layouts pictures plots logic routed flow demo check test signoff crossings mismatch split model-records clean
 
 configs := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-all: netlists layouts logic
+all: netlists layouts logic routed
 
 netlists: $(netlists)
 
@@ -49,6 +49,29 @@ build/logic/column_control.spice: build/logic/column_control.json scripts/write_
 	tclsh scripts/write_spice.tcl $< $@
 
 logic: build/logic/column_control.spice
+
+flow_results := build/flow/results/sky130hd/column_control/base
+routed_ports := phi_rst phi_int phi_dec range_wide rst_n dec rst hold wide drive clk act act_valid VDD VSS
+
+$(flow_results)/6_final.odb $(flow_results)/6_final.gds &: build/logic/column_control.v flow/config.mk flow/column_control.sdc flow/column_control.tcl flow/timing.tcl
+	tclsh flow/column_control.tcl
+
+# the routed layout with its pins drawn on their metal, as signoff checks it
+build/gds/column_control.gds: $(flow_results)/6_final.gds scripts/pin_metal.py
+	@mkdir -p $(@D)
+	$(PYTHON_EXE) scripts/pin_metal.py $< $@ $(routed_ports)
+
+# every routed instance, with the tap and fill cells that 6_final.v leaves out
+build/logic/column_control_routed.v: $(flow_results)/6_final.odb scripts/routed_instances.tcl
+	ROUTED_DATABASE=$< ROUTED_VERILOG=$@ openroad -no_splash -exit -threads 1 scripts/routed_instances.tcl > build/logic/routed_instances.log 2>&1
+
+build/logic/column_control_routed.json: build/logic/column_control_routed.v scripts/read_routed.tcl
+	yosys -q -l build/logic/read_routed.log -c scripts/read_routed.tcl
+
+build/logic/column_control_routed.spice: build/logic/column_control_routed.json scripts/write_spice.tcl
+	tclsh scripts/write_spice.tcl $< $@
+
+routed: build/gds/column_control.gds build/logic/column_control_routed.spice
 
 # stock OpenROAD flow, also the bench flow of signoff
 flow: logic

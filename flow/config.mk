@@ -9,6 +9,11 @@ liberty := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export SYNTH_NETLIST_FILES = $(project)/build/logic/column_control.v
 export SDC_FILE = $(project)/flow/column_control.sdc
 
+# The platform's copy of the kit's cell layouts predates the kit's fix of
+# clkdlybuf4s15_1, whose poly overlaps two poly contacts by 0.07 um (licon.8a),
+# so the routed GDS takes the cells from the kit itself.
+override export GDS_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
+
 # repair at both corners that the timing is judged at
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(liberty)/sky130_fd_sc_hd__ss_100C_1v60.lib

@@ -82,6 +82,15 @@ proc write_spice::net {names bit where} {
     return n$bit
 }
 
+# An output left open, such as a clock tree's load cell, gets a net of its own.
+# Its direction comes from the kit cell's blackbox module, where the JSON has one.
+proc write_spice::kit_direction {design type pin} {
+    if {[dict exists $design modules $type ports $pin direction]} {
+        return [dict get $design modules $type ports $pin direction]
+    }
+    return ""
+}
+
 proc write_spice::convert {json_text kit} {
     variable ports
     variable supplies
@@ -137,7 +146,15 @@ proc write_spice::convert {json_text kit} {
                 continue
             }
             if {![dict exists $connections $pin] || [llength [dict get $connections $pin]] == 0} {
-                error "pin $pin of $cell ($type) is unconnected"
+                if {[kit_direction $design $type $pin] ne "output"} {
+                    error "pin $pin of $cell ($type) is unconnected"
+                }
+                set open [regsub -all {[^A-Za-z0-9_]} ${cell}_$pin _]
+                if {$open in [dict values $names]} {
+                    error "open pin $pin of $cell would join net $open"
+                }
+                append line " " $open
+                continue
             }
             set bit [lindex [dict get $connections $pin] 0]
             set where "pin $pin of $cell ($type)"

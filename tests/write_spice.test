@@ -60,4 +60,24 @@ test write-spice-exit-code {command line run on a bad netlist exits non-zero} -s
     removeFile bad.json
 } -result {1 1 0}
 
+# a clock tree's load cell, with its output open, and the tap and fill cells of a routed netlist
+set load {"clkload": {"hide_name": 0, "type": "sky130_fd_sc_hd__clkbuf_1", "parameters": {}, "attributes": {}, "port_directions": {"A": "input"}, "connections": {"A": [2]}},
+        "TAP_0": {"hide_name": 0, "type": "sky130_fd_sc_hd__tapvpwrvgnd_1", "parameters": {}, "attributes": {}, "port_directions": {}, "connections": {}},
+        "FILLER_0": {"hide_name": 0, "type": "sky130_fd_sc_hd__fill_1", "parameters": {}, "attributes": {}, "port_directions": {}, "connections": {}},
+        "$nand"}
+set blackbox {"sky130_fd_sc_hd__clkbuf_1": {"attributes": {"blackbox": "1"}, "ports": {"X": {"direction": "output", "bits": [2]}, "A": {"direction": "input", "bits": [3]}}, "cells": {}, "netnames": {}},}
+set routed [string map [list {"$nand"} $load {"column_control":} "$blackbox \"column_control\":"] $netlist]
+
+test write-spice-open-output {output left open gets a net of its own} -body {
+    lrange [split [write_spice::convert $routed $kit] \n] 8 10
+} -result {{x8 phi_rst vss vss vdd vdd clkload_X sky130_fd_sc_hd__clkbuf_1} {x9 vss vdd sky130_fd_sc_hd__tapvpwrvgnd_1} {x10 vss vss vdd vdd sky130_fd_sc_hd__fill_1}}
+
+test write-spice-open-unknown {open pin whose direction the netlist does not give} -body {
+    write_spice::convert [string map [list {"$nand"} $load] $netlist] $kit
+} -returnCodes error -match glob -result {*pin X of clkload*unconnected*}
+
+test write-spice-open-clash {open pin named like a net of the netlist} -body {
+    write_spice::convert [string map {{"both[0]"} {"clkload_X"}} $routed] $kit
+} -returnCodes error -match glob -result {*would join net clkload_X*}
+
 cleanupTests

@@ -1,0 +1,2 @@
+read_db $::env(ROUTED_DATABASE)
+write_verilog $::env(ROUTED_VERILOG)
