@@ -55,7 +55,7 @@ logic: build/logic/column_control.spice
 flow_results := build/flow/results/sky130hd/column_control/base
 routed_ports := phi_rst phi_int phi_dec range_wide rst_n dec rst hold wide drive clk act act_valid VDD VSS
 
-$(flow_results)/6_final.odb $(flow_results)/6_final.gds &: build/logic/column_control.v flow/config.mk flow/column_control.sdc flow/column_control.tcl flow/timing.tcl
+$(flow_results)/6_final.odb $(flow_results)/6_final.gds &: build/logic/column_control.v flow/config.mk flow/column_control.sdc flow/column_control.tcl
 	tclsh flow/column_control.tcl
 
 # the routed layout with its pins drawn on their metal, as signoff checks it
@@ -75,9 +75,9 @@ build/logic/column_control_routed.spice: build/logic/column_control_routed.json 
 
 routed: build/gds/column_control.gds build/logic/column_control_routed.spice
 
-# stock OpenROAD flow, also the bench flow of signoff
-flow: logic
-	tclsh flow/column_control.tcl
+# the stock OpenROAD flow's figures, which the bench flow of signoff prints too
+flow: $(flow_results)/6_final.odb
+	tclsh flow/figures.tcl
 
 test:
 	tclsh tests/all.tcl

@@ -1,5 +1,4 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root scripts flow_reports.tcl]
 
 proc fail {message} {
     puts stderr "flow: $message"
@@ -19,8 +18,6 @@ if {![file exists $netlist]} {
 set work [file join $root build flow]
 set stage sky130hd/column_control/base
 set results [file join $work results $stage]
-set logs [file join $work logs $stage]
-set reports [file join $work reports $stage]
 
 # Every run starts from an empty folder, because the stock flow's make doesn't
 # rebuild after a change to flow/config.mk.
@@ -36,49 +33,8 @@ if {[catch {exec {*}$command >& $flow_log}]} {
     fail "the stock flow failed, see $flow_log"
 }
 
-# routing violations
-if {[catch {
-    flow_reports::route_violations \
-        [flow_reports::read_file [file join $logs 5_2_route.log]] \
-        [flow_reports::read_file [file join $reports 5_route_drc.rpt]]
-} violations]} {
-    fail $violations
-}
-
-# slack one corner at a time
-set database [file join $results 6_final.odb]
-if {![file exists $database]} {
-    fail "missing routed database $database"
-}
-set liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
-set rules $::env(PDK_ROOT)/sky130A/libs.tech/openlane
-set slack [dict create]
-foreach {corner library extraction} {
-    slow sky130_fd_sc_hd__ss_100C_1v60.lib rules.openrcx.sky130A.max.calibre
-    fast sky130_fd_sc_hd__ff_n40C_1v95.lib rules.openrcx.sky130A.min.calibre
-} {
-    set directory [file join $work timing $corner]
-    file mkdir $directory
-    set ::env(TIMING_LIBERTY) [file join $liberty $library]
-    set ::env(TIMING_RULES) [file join $rules $extraction]
-    set ::env(TIMING_DATABASE) $database
-    set ::env(TIMING_SDC) [file join $root flow column_control.sdc]
-    set ::env(TIMING_SPEF) [file join $directory column_control.spef]
-    set timing_log [file join $directory timing.log]
-    set script [file join $root flow timing.tcl]
-    if {[catch {exec openroad -no_splash -exit -threads 1 $script >& $timing_log}]} {
-        fail "timing at the $corner corner failed, see $timing_log"
+foreach name {6_final.odb 6_final.gds} {
+    if {![file exists [file join $results $name]]} {
+        fail "the stock flow wrote no $name, see $flow_log"
     }
-    if {[catch {
-        flow_reports::figures [flow_reports::read_file $timing_log] {setup_slack hold_slack}
-    } figures]} {
-        fail "$corner corner: $figures"
-    }
-    dict set slack $corner $figures
-}
-
-puts "drc_violations = $violations"
-foreach corner {slow fast} {
-    puts "setup_slack_${corner}_ns = [dict get $slack $corner setup_slack]"
-    puts "hold_slack_${corner}_ns = [dict get $slack $corner hold_slack]"
 }
