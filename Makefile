@@ -8,11 +8,11 @@ netlists := $(cells:%=build/xschem/%.spice)
 drawn := csa comparator bias bitline
 layouts := $(drawn:%=build/gds/%.gds)
 
-.PHONY: all netlists layouts pictures plots logic routed flow demo check test signoff crossings mismatch split model-records clean
+.PHONY: all netlists layouts column pictures plots logic routed flow demo check test signoff crossings mismatch split model-records clean
 
 configs := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-all: netlists layouts logic routed
+all: netlists layouts logic routed column
 
 netlists: $(netlists)
 
@@ -32,13 +32,28 @@ build/gds/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc $< < /dev/null > build/gds/$*.log 2>&1
 	@test -f $@ || { cat build/gds/$*.log; echo "layout/$*.tcl wrote no GDS" >&2; exit 1; }
 
+# the column from the block layouts, and its schematic for LVS: the leaf netlists and
+# the routed logic under netlist/column.spice, whose include of the logic is dropped
+column: build/gds/column.gds build/lvs/column.spice
+
+build/gds/column.gds: layout/column.tcl layout/draw.tcl $(layouts) build/gds/column_control.gds
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc $< < /dev/null > build/gds/column.log 2>&1
+	@test -f $@ || { cat build/gds/column.log; echo "layout/column.tcl wrote no GDS" >&2; exit 1; }
+
+build/lvs/column.spice: netlist/column.spice $(netlists) build/logic/column_control_routed.spice
+	@mkdir -p $(@D)
+	{ sed '/^\.include/d' netlist/column.spice; \
+	  cat $(filter-out build/xschem/synapse.spice,$(netlists)) build/logic/column_control_routed.spice; } > $@
+
 # pictures of the layouts for the documents, drawn by KLayout, whose scripts are Python
 picture_size_csa := 640 500
 picture_size_comparator := 200 940
 picture_size_bias := 500 500
 picture_size_bitline := 110 1200
+picture_size_column := 300 1150
 
-pictures: $(drawn:%=doc/%_layout.png)
+pictures: $(drawn:%=doc/%_layout.png) doc/column_layout.png
 
 doc/%_layout.png: build/gds/%.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $< $@ $(picture_size_$*)
