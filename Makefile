@@ -58,7 +58,7 @@ pictures: $(drawn:%=doc/%_layout.png) doc/column_layout.png
 doc/%_layout.png: build/gds/%.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $< $@ $(picture_size_$*)
 
-build/logic/column_control.json: rtl/column_control.sv scripts/synth.tcl
+build/logic/column_control.json build/logic/column_control.v &: rtl/column_control.sv scripts/synth.tcl
 	@mkdir -p $(@D)
 	yosys -q -l build/logic/synth.log -c scripts/synth.tcl
 

@@ -24,7 +24,10 @@ set results [file join $work results $stage]
 file delete -force $work
 file mkdir $work
 
-# stock flow
+# stock flow, out of reach of a calling make's job server
+foreach name {MAKEFLAGS MFLAGS MAKELEVEL} {
+    unset -nocomplain ::env($name)
+}
 set flow_log [file join $work flow.log]
 set command [list make -C $::env(FLOW_HOME) \
     DESIGN_CONFIG=[file join $root flow config.mk] \
