@@ -126,7 +126,7 @@ The shortest bench of each block was also run at ss at 1.62 and 1.98 V and 0 C, 
 Characteristics
 ---------------
 
-Figures are from the clean-clone run of ``.ci/run`` on 2026-12-24 at commit 01dcd15, where every configuration ended in SIGNOFF PASS, unless the run column names another. Minimum and maximum are taken over the four corners, and the typical value is the one at tt. Extracted means the column with the csa and the comparator simulated from their extracted layouts and the synapses, bitline, bias cell and logic as schematics. Threshold errors are referred to the integrator output and include the comparator. The noise is an estimate from ``.noise``, because ngspice has no periodic noise analysis. It adds in power the bitline's noise in reset times (Cdet + Cgate + Cf)/Cf, because the comparator stores the same frozen noise at ``out`` before the csa integrates it, the output's noise while integrating, the comparator's input noise twice (stored and decided) and the kT/C of its two storage capacitors over the preamplifier's gain.
+Figures are from the clean-clone run of ``.ci/run`` on 2026-12-24 at commit 8073a54, where every configuration ended in SIGNOFF PASS, unless the run column names another. Minimum and maximum are taken over the four corners, and the typical value is the one at tt. Extracted means the column with the bitline, csa, bias cell and comparator simulated from their extracted layouts and the control logic as the Yosys netlist of kit cells. Threshold errors are referred to the integrator output and include the comparator. The noise is an estimate from ``.noise``, because ngspice has no periodic noise analysis. It adds in power the bitline's noise in reset times (Cdet + Cgate + Cf)/Cf, because the comparator stores the same frozen noise at ``out`` before the csa integrates it, the output's noise while integrating, the comparator's input noise twice (stored and decided) and the kT/C of its two storage capacitors over the preamplifier's gain.
 
 .. list-table::
    :header-rows: 1
@@ -140,30 +140,30 @@ Figures are from the clean-clone run of ``.ci/run`` on 2026-12-24 at commit 01dc
      - Run
    * - Threshold error, fine, full scale (\|mean\| plus 3 sigma)
      - 12 mV
-     - 1.54 mV
-     - 2.13 mV
-     - 2.13 mV
+     - 1.87 mV
+     - 2.93 mV
+     - 2.93 mV
      - extracted, 20 samples a corner
      - threshold
    * - Threshold error, wide, full scale
      - 12 mV
-     - 2.03 mV
-     - 2.70 mV
-     - 2.79 mV
+     - 2.51 mV
+     - 3.51 mV
+     - 3.57 mV
      - extracted, 20 samples a corner
      - threshold
    * - Threshold error, fine, zero counts
      - 12 mV
-     - 1.31 mV
-     - 1.43 mV
-     - 2.14 mV
+     - 1.27 mV
+     - 1.54 mV
+     - 3.51 mV
      - extracted, 20 samples a corner
      - threshold
    * - Threshold error, wide, four vectors of zero
      - 12 mV
-     - 1.22 mV
-     - 1.22 mV
-     - 2.51 mV
+     - 1.14 mV
+     - 1.14 mV
+     - 2.41 mV
      - extracted, 20 samples a corner
      - threshold
    * - Threshold error, 200 samples at ff_hot, fine and wide
@@ -171,7 +171,7 @@ Figures are from the clean-clone run of ``.ci/run`` on 2026-12-24 at commit 01dc
      -
      -
      - 2.19, 2.92 mV
-     - extracted
+     - csa and comparator extracted
      - make mismatch, commit 01dcd15
    * - Correct fine decisions, counts 0 to 8, half a count either side
      - 18 of 18
@@ -191,7 +191,7 @@ Figures are from the clean-clone run of ``.ci/run`` on 2026-12-24 at commit 01dc
      - 0.2 count
      - 0.0011
      - 0.0015
-     - 0.0021
+     - 0.0020
      - extracted
      - fine
    * - Wide integral nonlinearity, 0 to 32 counts
@@ -203,16 +203,16 @@ Figures are from the clean-clone run of ``.ci/run`` on 2026-12-24 at commit 01dc
      - wide
    * - Fine step a count
      -
-     - 62.45 mV
-     - 62.47 mV
-     - 62.47 mV
+     - 62.32 mV
+     - 62.36 mV
+     - 62.36 mV
      - extracted
      - fine
    * - Phase margin, wide range, out 0.65 to 1.15 V
      - 55 deg
-     - 71.2 deg
+     - 71.3 deg
      - 72.0 deg
-     - 73.4 deg
+     - 73.5 deg
      - extracted
      - stability
    * - Phase margin, reset
@@ -227,11 +227,11 @@ Figures are from the clean-clone run of ``.ci/run`` on 2026-12-24 at commit 01dc
      - 1.00
      - 1.00
      - 1.00
-     - schematic
+     - extracted
      - startup
    * - Noise at the decision, 85 C, estimate from .noise
      - 1.5 mV rms
-     - 1.18 mV
+     - 1.17 mV
      - 1.28 mV
      - 1.41 mV
      - extracted
@@ -239,7 +239,7 @@ Figures are from the clean-clone run of ``.ci/run`` on 2026-12-24 at commit 01dc
    * - Supply power, 2 MHz, bench sources excluded
      - 0.6 mW
      -
-     - 0.394 mW
+     - 0.395 mW
      -
      - extracted
      - power
@@ -247,7 +247,7 @@ Figures are from the clean-clone run of ``.ci/run`` on 2026-12-24 at commit 01dc
      - 3 mV
      - 0.29 mV
      - 0.29 mV
-     - 0.45 mV
+     - 0.49 mV
      - model, extracted
      - model
    * - Csa open-loop gain, out 0.62 to 1.17 V
@@ -261,14 +261,14 @@ Figures are from the clean-clone run of ``.ci/run`` on 2026-12-24 at commit 01dc
      -
      - 0.69 mV
      - 0.85 mV
-     - 1.31 mV
+     - 1.24 mV
      - extracted, 20 samples a corner
      - offset
    * - Comparator offset after storage at 1.15 V
      -
      - 0.62 mV
-     - 0.76 mV
-     - 1.15 mV
+     - 0.77 mV
+     - 1.12 mV
      - extracted, 20 samples a corner
      - offset
    * - Comparator preamplifier gain, worst input level
@@ -281,10 +281,38 @@ Figures are from the clean-clone run of ``.ci/run`` on 2026-12-24 at commit 01dc
    * - Comparator supply current
      -
      - 21.4 uA
-     - 22.2 uA
+     - 22.3 uA
      - 23.6 uA
      - extracted
      - comparator
+   * - Charge of a count over a feedback unit's, bitline alone
+     - 0.996 to 1.004
+     - 0.9979
+     - 0.9983
+     - 0.9985
+     - bitline extraction
+     - bitline_block in signoff/bitline.toml
+   * - Bitline capacitance, every synapse idle
+     -
+     - 1149 fF
+     - 1357 fF
+     - 1591 fF
+     - bitline extraction
+     - bitline_block in signoff/bitline.toml
+   * - Bias branches, worst deviation from the mirror ratios
+     - 10 %
+     - 4.8 %
+     - 6.1 %
+     - 8.0 %
+     - bias extraction
+     - bias_block in signoff/bias.toml
+   * - Routed logic, output levels of a clocked sequence
+     - 175 of 175
+     - 175
+     - 175
+     - 175
+     - routed column_control extraction
+     - logic_block in signoff/column_control.toml
    * - Logic bench failures, RTL and netlist
      - 0
      -
@@ -349,9 +377,18 @@ Layout
    * - Block
      - Size
      - Area
+   * - column, every block and the routed logic at one pitch
+     - 162.0 x 623.3 um
+     - 100970 um2
+   * - bitline, 8 synapses and 56 load units at a 4.61 um row pitch
+     - 25.6 x 305.7 um
+     - 7835 um2
    * - csa, with its switches and 32 feedback units
      - 140.6 x 113.6 um
      - 15968 um2
+   * - bias, with its eight 1 pF filter capacitors
+     - 90.0 x 96.4 um
+     - 8672 um2
    * - comparator, with its offset storage
      - 28.5 x 138.3 um
      - 3942 um2
@@ -359,8 +396,14 @@ Layout
      - 45 x 45 um die
      - 2025 um2
 
-The synapses, the bitline and the bias cell are not drawn, and the column simulates them as schematics with junction areas and estimated wire loads.
+Every block is drawn by a Magic Tcl script on the kit's device generators (``layout/``), and the routed logic comes from the stock flow. ``layout/column.tcl`` places them at the csa's pitch, the bitline standing on the csa with the two ``bl`` pins in line, the bias and the comparator below the csa and the logic at the foot, and joins them with straight metal through channels beside the csa. The IP's pins lie on the bottom edge in the order of the pin table, and ``in[7:0]`` and ``w[7:0]`` on the left edge at the rows of their synapses. The column passes DRC and LVS as a whole, and its extraction decides count 8 and count 0 half a count either side of their thresholds correctly at tt (``signoff/column.toml``). Its spare area lies beside the bitline, above the bias and beside the logic.
+
+.. image:: column_layout.png
 
 .. image:: csa_layout.png
 
 .. image:: comparator_layout.png
+
+.. image:: bias_layout.png
+
+.. image:: bitline_layout.png

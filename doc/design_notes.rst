@@ -88,7 +88,7 @@ In the run of the threshold bench at tt after the input pair changed, one sample
 Feedback units larger after extraction
 --------------------------------------
 
-The extracted csa put 2.59 fF between ``out`` and ``fb`` and 7.82 fF between ``out`` and ``fbw``, about 0.32 fF a feedback unit. Magic extracts the metal4 strap on each unit's top plate against the metal3 bottom plate beneath it, so every drawn unit reads 1.6 % larger. The synapses are not drawn, and with the extracted csa the fine step fell by 1.6 %. A unit drawn for the bitline would have the same strap, so the synapse schematic and the bitline's load rows now carry 0.33 fF a unit beside the MIM, and the charge a count keeps its ratio to Cf.
+The extracted csa put 2.59 fF between ``out`` and ``fb`` and 7.82 fF between ``out`` and ``fbw``, about 0.32 fF a feedback unit. Magic extracts the metal4 strap on each unit's top plate against the metal3 bottom plate beneath it, so every drawn unit reads 1.6 % larger. The synapses are not drawn, and with the extracted csa the fine step fell by 1.6 %. A unit drawn for the bitline would have the same strap, so the synapse schematic and the bitline's load rows now carry 0.33 fF a unit beside the MIM, and the charge a count keeps its ratio to Cf. Once the bitline was drawn, its extraction carried its own straps and those capacitors were removed (see the note on the drawn bitline).
 
 Loads of the drawn csa
 ----------------------
@@ -379,3 +379,60 @@ Bracket narrowed to a few microvolts
 ------------------------------------
 
 The first ``make mismatch`` on the storing comparator stopped in one sample of 200 at ff_hot, and the first eight-seed run at ff, 1.98 V, 85 C with high passives in two of eight, each with a trip beyond the low end of a bracket 42 uV wide after three moves. The first fine decision, at the ideal 0.65 V, had fallen 5 uV inside the low end of its 1 mV bracket and fired, so the bracket was narrowed to 5 uV, and each move only doubles a bracket's width. The trip lay 1.2 mV below the level the comparator saw, beyond the bracket. A bracket narrowed by a decision now keeps at least one resolution (0.5 mV) on the side the decision leaves (``bisect::narrowed``, with its tests), so three moves reach 3.5 mV beyond it. The fix is in commit 01dcd15, whose CI run the README reports, and both records above were run again with it.
+
+One file of drawing primitives
+------------------------------
+
+The csa and comparator scripts each carried their own boxes, vias, wires and device placement, with different pad sizes for the same cut. ``layout/draw.tcl`` now holds them once: ``rect`` and ``pad`` on the 5 nm grid, ``hwire`` and ``vwire``, ``via`` with a table of pads per cut that a block may set once (``pads``), ``stack``, ``device`` (a kit device from Magic's own generator at a point), ``bounds``, ``place`` and ``pin``. It draws only where it is told. Every block script sources it, and the comparator keeps its own pad sizes through ``pads``. The GDS that the two moved scripts write (commit 1ac9fa5) was compared with the GDS of commit 413e436 record by record, with the dates left out, and both were the same, so their extractions and every figure that depends on them are unchanged.
+
+Bias mirrors at the csa's finger widths
+---------------------------------------
+
+The bias was first drawn with each mirror device split into four fingers (1 um for the nfet mirrors, 3 um for the pfet mirrors) in A B C C B A order with dummies. It passed DRC and LVS, but the extracted bias set the csa's tail 35 % high and its folding sources 17 % low at ss_cold, because the kit's models are binned by finger width and a narrow finger no longer copies the csa's 4 um and 12 um fingers. Two fingers each still moved them by +9 and -7 %. Each mirror device is therefore one finger at the width of the finger it copies, with the reference between its two copies, a dummy at each end and the cascodes beside them. The extracted bias gives the same branch currents as its schematic within 0.1 % (``bias_currents``). The same binning already sets the comparator's tail, a 4 um finger copied by the bias's 2 um ``xm12``, 2 to 6 % high (21.2 uA at tt against 20 uA), in the schematic as well, and it is left so.
+
+Drawn bitline
+-------------
+
+The 64 units sit at the csa's unit pitch of 4.61 um, whose 1.32 um between bottom plates clears the MIM spacing rule, with the 8 synapses on the even rows below row 16, each beside its unit over two rows. Magic's rule that keeps unrelated metal3 1.34 um from a MIM took the ends of short metal3 stubs against a bottom plate, and the plate_lo bus 1.15 um from the synapse units, for unrelated metal3, so every metal3 piece against a bottom plate is as tall as the plate and the units sit 1.4 um from the bus. Without a shield the bl strap coupled 0.623 fF to each bottom plate, which raised a count's charge 1.4 % over a feedback unit's. The vss sheet on metal4 over the column, cut as in the csa's array, brings it to 0.295 fF, against 0.323 fF for a feedback unit in the csa. A count then carries 0.998 of a feedback unit's charge at every corner (``bitline_count_charge``, 0.996 to 1.004). The drawn bitline has 1357 fF at tt against the 1349 fF of the estimate it replaces (64 units with 0.33 fF straps and 50 fF of wire), with 78.6 fF of wiring.
+
+Gain on the drawn bitline
+-------------------------
+
+With the bitline drawn, the fine step fell from 62.47 to 62.36 mV at tt (``fine_step``, clean-clone CI at commit 8073a54), from the 0.2 % shortfall of a count's charge against a feedback unit and from the larger Cdet. At full scale that leaves ``out`` about 1.1 mV above its ideal, and the means of the full-scale threshold errors rose by 0.6 to 0.8 mV, to +1.46 mV (fine) and +2.15 mV (wide) at tt. Every threshold error still lies within the 6 mV stretch rows, at 3.57 mV at worst (wide, ff_hot). The project's 1.0 mV target for the mean is now met at full scale only in the fine range at ss_cold and ff_hot_lowvdd. Matching the strap of a synapse unit to a feedback unit's, rather than the unit alone, is the remaining lever.
+
+Plate switches through shared pins
+----------------------------------
+
+The synapse switch bench gave each measured synapse its own plate pins. In the bitline cell every synapse shares ``plate_lo`` and ``plate_hi`` with the others and with the 56 load units, so the current in the ``plate_lo`` pin is no longer the measured gate's. The plate_lo gate's current is now the unit's admittance, taken through the plate_hi gate, whose pin carries only the selected synapse's current, times the AC voltage across the unit. On the schematic this gives the same 1074.62 ohm at tt as the former bench with separate pins. The settling transient also starts at 20 ns and stops at 120 ns instead of 400 ns.
+
+Plate levels of the model's synapse run
+---------------------------------------
+
+The model's synapse run probed the plate inside the synapse. A command bench reads its own decks, which signoff does not rewrite, and inside an extracted cell the node is ``xsyn0_plate``, so the probe failed on the extraction. The settled plate sits at the pin levels, and the run now reads ``plate_lo`` before the step and ``plate_hi`` after it.
+
+Routed logic checked
+--------------------
+
+The routed GDS of ``column_control`` is now checked in its own configuration against a kit-cell netlist that ``scripts/write_spice.tcl`` writes from every instance of the routed database, with the 14 tap and 100 fill cells that ``6_final.v`` leaves out. Three faults came up. The stock flow writes pin shapes on the pin datatype alone, so the eight pins on the bottom edge ended on a stub with no drawn metal and were open in the extraction; ``scripts/pin_metal.py`` copies each top-level pin shape onto its drawing layer. Magic found two licon.8a errors in each of the ten ``clkdlybuf4s15_1`` cells, which the flow platform's copy of the cell layouts still carries and the kit's own GDS has fixed, so ``flow/config.mk`` takes the cell layouts from the kit (slacks unchanged). The first logic bench compared ``want_$output[sample]``, which ngspice expands to the whole vector, so every check passed even with the outputs at 0 V; the bench copies the vector first, and with one expected level flipped it reports 174 of 175.
+
+The routed netlist holds 54 cells with devices (18 logic cells, 20 clock tree buffers, 3 delay buffers on ``phi_rst``, 10 port buffers and 3 hold buffers), against the Yosys netlist's 19. In the column it made the fine bench at tt take 125.2 CPU-s against 32.0 CPU-s, so the column benches simulate the Yosys netlist, and the routed one is held to DRC, LVS and a clocked bench of its own (``block_outputs``, 175 levels at four corners).
+
+Stock flow run once
+-------------------
+
+The flow bench ran the whole stock flow, and ``make all`` now runs it as well to give the routed GDS to its configuration. The flow is a build step, so ``make`` runs it (``flow/column_control.tcl``), and the flow bench (``flow/figures.tcl``) reads its logs and reports and times the routed database at the slow and fast corners. The bench fails where the routed database is missing or older than the netlist.
+
+Synapse faults on the drawn bitline
+-----------------------------------
+
+With the bitline drawn, a patch to ``xschem/synapse.sch`` alone would change the schematic that LVS compares and no netlist that a bench simulates. Both synapse faults now patch the schematic and ``layout/bitline.tcl`` together and rebuild the netlists and layouts. Swapped plates read -62.39 mV and synapse units 2.51 um long 52.54 mV at tt against ``synapse_step`` (62.25 to 62.75 mV). The second fault takes the place of the former 4.01 um unit, which does not fit the row pitch.
+
+Column assembled
+----------------
+
+``layout/column.tcl`` reads each block's GDS and finds every pin from the block's own labels, so no block script changed. Magic's ``findlabel`` does nothing without a box, so the script sets one first and stops where a label is missing. The routed logic carries its 45 um die area as a fixed outline, and ``getcell`` places it by that outline, not by its drawn shapes. The first DRC run found a metal3 notch at a bend of ``az``, via2 pads past the ends of the supply lanes, metal3 under the minimum area on the via stacks and metal5 narrower than 1.6 um where a via4 pad passed a wire's end, and each was redrawn. LVS matched on the first run. The column's own bench runs its whole extraction, 1097 kit devices, for five cycles and takes about 30 CPU-s, about 14 s of it in expanding the devices, so the locked rows stay on the leaf extractions.
+
+Time of a column cycle on the drawn blocks
+------------------------------------------
+
+The fine bench at tt (19 column cycles, ``signoff sim`` on one core) took 35.8 CPU-s with the csa and comparator extracted and the bitline and bias as schematics, and 38.9 CPU-s with all four analog blocks extracted, run one after the other at commit 7e3e71a. Single runs of the same deck on this machine move by up to 10 %, so the drawn bitline and bias cost less than a tenth of a cycle. The routed logic in place of the Yosys netlist made the same bench take 125.2 CPU-s against 32.0, so the column simulates the Yosys netlist. The clean-clone CI run at commit 87d165d, with every block drawn, the routed logic checked and the column assembled, took 13 min 4 s on 8 cores and 86.9 CPU-minutes for the whole ``.ci/run``, against the budget of 100. A run at commit 8073a54 while other simulations shared the machine took 117 CPU-minutes, so the figure is only comparable between runs on a quiet machine.

@@ -155,10 +155,10 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R29
      - Once the bias and the bitline are drawn, no analog block stays schematic, and the synapse faults (patches to the synapse schematic) would reach no column bench and only break LVS.
      - breaks a fault check
-     - Every circuit fault patches the schematic and the Magic script together and aims at a short bench. The bias and bitline are not drawn yet, so the synapse faults still patch the schematic, now caught by the ``charge`` bench.
-     - not built: the bias and bitline layouts
+     - Every circuit fault patches the schematic and the Magic script together and aims at a short bench. Both synapse faults patch ``xschem/synapse.sch`` and ``layout/bitline.tcl`` and are caught by the ``charge`` bench on the extracted bitline.
+     - ``charge`` (row ``synapse_step``, faults ``synapse_plates_swapped`` and ``synapse_capacitor_size``)
    * - R30
-     - The routed logic holds 49 cells with its clock tree and hold buffers, against the Yosys netlist's 21, so LVS against the Yosys netlist cannot match.
+     - The routed logic holds 49 cells with its clock tree and hold buffers, against the Yosys netlist's 21, so LVS against the Yosys netlist cannot match. The flow here gives 54 cells with devices, and 14 tap and 100 fill cells.
      - breaks a check
-     - LVS of the routed GDS against a kit-cell netlist of the routed netlist, in an analog configuration of its own.
-     - not built: the routed logic's DRC and LVS
+     - LVS of the routed GDS against a kit-cell netlist of every routed instance, in an analog configuration of its own, with DRC and a clocked bench on its extraction. The column simulates the Yosys netlist, because the routed one made a column cycle 3.9 times as long.
+     - ``signoff/column_control.toml`` (DRC, LVS, row ``block_outputs``)
