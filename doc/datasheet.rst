@@ -121,7 +121,7 @@ The column is specified from 1.62 to 1.98 V and from 0 to 85 C. It is signed off
      - 85 C
      - low
 
-The shortest bench of each block was also run at ss at 1.62 and 1.98 V and 0 C, at ss with low passives and at ff at 1.98 V and 85 C with high passives (``make crossings``, commit 01dcd15), and every row held there. The decision noise reaches 1.48 mV at ss with low passives, under its 1.5 mV limit and over the project's 1.40 mV target. The threshold search with 8 seeds at the last two of these gave 3.49 mV at worst (wide, full scale, ss with low passives).
+The shortest bench of each block was also run at ss at 1.62 and 1.98 V and 0 C, at ss with low passives and at ff at 1.98 V and 85 C with high passives, with every analog block extracted (``make crossings``, commit 87d165d, 718 CPU-s), and every row held there. The fine step reaches -62.26 mV at ff with high passives, 0.01 mV inside its project row, and the decision noise 1.48 mV at ss with low passives, under its 1.5 mV limit and over the project's 1.40 mV target. The threshold search with 8 seeds at the last two of these, run before the bitline and the bias were drawn (commit 01dcd15), gave 3.49 mV at worst (wide, full scale, ss with low passives).
 
 Characteristics
 ---------------
