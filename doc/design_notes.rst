@@ -435,4 +435,4 @@ Column assembled
 Time of a column cycle on the drawn blocks
 ------------------------------------------
 
-The fine bench at tt (19 column cycles, ``signoff sim`` on one core) took 35.8 CPU-s with the csa and comparator extracted and the bitline and bias as schematics, and 38.9 CPU-s with all four analog blocks extracted, run one after the other at commit 7e3e71a. Single runs of the same deck on this machine move by up to 10 %, so the drawn bitline and bias cost less than a tenth of a cycle. The routed logic in place of the Yosys netlist made the same bench take 125.2 CPU-s against 32.0, so the column simulates the Yosys netlist. The clean-clone CI run at commit 87d165d, with every block drawn, the routed logic checked and the column assembled, took 13 min 4 s on 8 cores and 86.9 CPU-minutes for the whole ``.ci/run``, against the budget of 100. A run at commit 8073a54 while other simulations shared the machine took 117 CPU-minutes, so the figure is only comparable between runs on a quiet machine.
+The fine bench at tt (19 column cycles, ``signoff sim`` on one core) took 35.8 CPU-s with the csa and comparator extracted and the bitline and bias as schematics, and 38.9 CPU-s with all four analog blocks extracted, run one after the other at commit 7e3e71a. Single runs of the same deck on this machine move by up to 10 %, so the drawn bitline and bias cost less than a tenth of a cycle. The routed logic in place of the Yosys netlist made the same bench take 125.2 CPU-s against 32.0, so the column simulates the Yosys netlist. The clean-clone CI run at commit 87d165d, with every block drawn, the routed logic checked and the column assembled, took 13 min 4 s on 8 cores and 86.9 CPU-minutes for the whole ``.ci/run``, against the budget of 100. The clean-clone run at commit f24c289, with only documents changed, took 112.3 CPU-minutes: every bench, the offset bench included, which this work does not touch, took about 30 % longer for the same cycles, so this machine's speed moves the figure by as much as the budget's margin. A run at commit 8073a54 while other simulations shared the machine took 117 CPU-minutes.

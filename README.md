@@ -85,7 +85,7 @@ The analog blocks add up to 36417 um2 and the logic to 2025 um2. The eight 1 pF 
 
 ![column layout](doc/column_layout.png) ![bitline layout](doc/bitline_layout.png) ![csa layout](doc/csa_layout.png) ![bias layout](doc/bias_layout.png) ![comparator layout](doc/comparator_layout.png)
 
-The whole `.ci/run` of the clean-clone run at commit 87d165d, which differs from 8073a54 in two Makefile rules and the flow script's environment and gave the same figures, took 13 min 4 s on 8 cores and 86.9 CPU-minutes (85 min 39 s user and 1 min 15 s system, children included), against a budget of 100. The same check at 8073a54, while other simulations shared the machine, took 117 CPU-minutes, and runs of one commit on a quiet machine have differed by about 10 %, so the margin holds only for a quiet machine. signoff does not report the CPU time of each bench, so the benches below were timed one after the other with `signoff sim` at the four corners on 8 cores at commit 87d165d, and the configurations with `signoff run`, in CPU-seconds (user plus system). The benches add to 23 CPU-minutes and the other configurations to 3. The threshold search takes about 57, 42.8 CPU-s a sample at 16.1 column cycles on average (from its run folders in the CI run), and the build and the faults the rest.
+The whole `.ci/run` of the clean-clone run at commit 87d165d, which differs from 8073a54 in two Makefile rules and the flow script's environment and gave the same figures, took 13 min 4 s on 8 cores and 86.9 CPU-minutes (85 min 39 s user and 1 min 15 s system, children included), against a budget of 100. The clean-clone run at commit f24c289, which changed only documents, gave the same figures and passed as well, but took 17 min 35 s and 112.3 CPU-minutes: with the same column cycles a sample (16.1), every bench took about 30 % longer, the offset bench as well, which no change of this work touches, and `signoff sim` of the offset bench alone took 248 CPU-s at 23:00 and 291 CPU-s at 23:40. The machine's speed, not the work, set the difference, so the check fits the budget with 13 % to spare only while the machine runs at the speed of the first run. A run at 8073a54 while other simulations shared the machine took 117 CPU-minutes. signoff does not report the CPU time of each bench, so the benches below were timed one after the other with `signoff sim` at the four corners on 8 cores at commit 87d165d, and the configurations with `signoff run`, in CPU-seconds (user plus system). The benches add to 23 CPU-minutes and the other configurations to 3. The threshold search takes about 57, 42.8 CPU-s a sample at 16.1 column cycles on average (from its run folders in the CI run), and the build and the faults the rest.
 
 | Bench | CPU-s | Bench | CPU-s | Bench | CPU-s |
 |---|---|---|---|---|---|
