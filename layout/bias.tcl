@@ -256,19 +256,5 @@ pin vbn metal2 $x_pin $below(vbn)
 pin vss metal2 $x_pin 0
 
 box values 0 0 0 0
-file mkdir build/gds
-gds write build/gds/bias.gds
-
-# a Tcl error above stops the script before this check, and leaves no GDS behind
-set missing {}
-foreach name {ibias vbn vbp vcn vcp vbc vdd vss} {
-    if {[port $name index] eq ""} {
-        lappend missing $name
-    }
-}
-if {![file exists build/gds/bias.gds] || [llength $missing]} {
-    puts stderr "layout/bias.tcl: no GDS, or ports missing: $missing"
-    file delete -force build/gds/bias.gds
-    exit 1
-}
+write_cell bias {ibias vbn vbp vcn vcp vbc vdd vss}
 quit -noprompt

@@ -235,21 +235,7 @@ foreach name {vss vdd drive plate_hi plate_lo} x [list $x_vss $x_vdd $x_drive $x
 }
 
 box values 0 0 0 0
-file mkdir build/gds
-gds write build/gds/bitline.gds
-
-# a Tcl error above stops the script before this check, and leaves no GDS behind
-set missing {}
 set ports {drive plate_lo plate_hi bl vdd vss}
 for {set k 0} {$k < $synapses} {incr k} { lappend ports in$k w$k }
-foreach name $ports {
-    if {[port $name index] eq ""} {
-        lappend missing $name
-    }
-}
-if {![file exists build/gds/bitline.gds] || [llength $missing]} {
-    puts stderr "layout/bitline.tcl: no GDS, or ports missing: $missing"
-    file delete -force build/gds/bitline.gds
-    exit 1
-}
+write_cell bitline $ports
 quit -noprompt

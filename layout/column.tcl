@@ -353,24 +353,9 @@ pin act metal2 $foot(act) 0.2
 pin act_valid metal2 $foot(act_valid) 0.2
 
 box values 0 0 0 0
-file mkdir build/gds
-gds write build/gds/column.gds
-puts "column: [format %.3f $width] x [format %.3f $height] um"
-
-# a Tcl error above stops the script before this check, and leaves no GDS behind
 set ports {vdd vss ibias vsum_ref vplate_lo vplate_hi vthresh phi_rst phi_int phi_dec range_wide rst_n}
 for {set k 0} {$k < 8} {incr k} { lappend ports in$k }
 for {set k 0} {$k < 8} {incr k} { lappend ports w$k }
 lappend ports act act_valid
-set missing {}
-foreach name $ports {
-    if {[port $name index] eq ""} {
-        lappend missing $name
-    }
-}
-if {![file exists build/gds/column.gds] || [llength $missing]} {
-    puts stderr "layout/column.tcl: no GDS, or ports missing: $missing"
-    file delete -force build/gds/column.gds
-    exit 1
-}
+write_cell column $ports
 quit -noprompt

@@ -848,19 +848,5 @@ vwire m3 0 [expr {$y_base - 0.6}] [gatepad xm4 top] 0.4
 pin clk metal3 0 [expr {$y_base - 0.4}]
 
 box values 0 0 0 0
-file mkdir build/gds
-gds write build/gds/comparator.gds
-
-# a Tcl error above stops the script before this check, and leaves no GDS behind
-set missing {}
-foreach name {inp inn ref az clk vbc dec vdd vss} {
-    if {[port $name index] eq ""} {
-        lappend missing $name
-    }
-}
-if {![file exists build/gds/comparator.gds] || [llength $missing]} {
-    puts stderr "layout/comparator.tcl: no GDS, or ports missing: $missing"
-    file delete -force build/gds/comparator.gds
-    exit 1
-}
+write_cell comparator {inp inn ref az clk vbc dec vdd vss}
 quit -noprompt

@@ -798,19 +798,5 @@ pin hold m2 [expr {$xlines - 0.2}] $tline(hold)
 pin wide m2 [expr {$xlines - 0.2}] $tline(wide)
 
 select top cell
-file mkdir build/gds
-gds write build/gds/csa.gds
-
-# a Tcl error above stops the script before this check, and leaves no GDS behind
-set missing {}
-foreach name {vdd vss vbp vcp vbn vcn gate ref out bl rst hold wide} {
-    if {[port $name index] eq ""} {
-        lappend missing $name
-    }
-}
-if {![file exists build/gds/csa.gds] || [llength $missing]} {
-    puts stderr "layout/csa.tcl: no GDS, or ports missing: $missing"
-    file delete -force build/gds/csa.gds
-    exit 1
-}
+write_cell csa {vdd vss vbp vcp vbn vcn gate ref out bl rst hold wide}
 quit -noprompt

@@ -90,3 +90,21 @@ proc pin {name layer x y} {
     label $name c $layer
     port make
 }
+
+# the cell written to build/gds, kept only where every port is labelled; Magic exits 0
+# after a Tcl error in batch, so the Makefile takes a missing GDS for the failure
+proc write_cell {cell ports} {
+    file mkdir build/gds
+    gds write build/gds/$cell.gds
+    set missing {}
+    foreach name $ports {
+        if {[port $name index] eq ""} {
+            lappend missing $name
+        }
+    }
+    if {![file exists build/gds/$cell.gds] || [llength $missing]} {
+        puts stderr "layout/$cell.tcl: no GDS, or ports missing: $missing"
+        file delete -force build/gds/$cell.gds
+        exit 1
+    }
+}
