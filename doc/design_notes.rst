@@ -383,7 +383,7 @@ The first ``make mismatch`` on the storing comparator stopped in one sample of 2
 One file of drawing primitives
 ------------------------------
 
-The csa and comparator scripts each carried their own boxes, vias, wires and device placement, with different pad sizes for the same cut. ``layout/draw.tcl`` now holds them once: ``rect`` and ``pad`` on the 5 nm grid, ``hwire`` and ``vwire``, ``via`` with a table of pads per cut that a block may set once (``pads``), ``stack``, ``device`` (a kit device from Magic's own generator at a point), ``bounds``, ``place`` and ``pin``. It draws only where it is told. Every block script sources it, and the comparator keeps its own pad sizes through ``pads``. The GDS that the two moved scripts write (commit 1ac9fa5) was compared with the GDS of commit 413e436 record by record, with the dates left out, and both were the same, so their extractions and every figure that depends on them are unchanged.
+The csa and comparator scripts each carried their own boxes, vias, wires and device placement, with different pad sizes for the same cut. ``layout/draw.tcl`` now holds them once: ``rect`` and ``pad`` on the 5 nm grid, ``hwire`` and ``vwire``, ``via`` with a table of pads per cut that a block may set once (``pads``), ``stack``, ``device`` (a kit device from Magic's own generator at a point), ``bounds``, ``place`` and ``pin``, and ``write_cell``, which writes a block's GDS and deletes it again where a port is missing, since Magic exits 0 after a Tcl error in batch. It draws only where it is told. Every block script sources it, and the comparator keeps its own pad sizes through ``pads``. The GDS that the two moved scripts write (commit 1ac9fa5) was compared with the GDS of commit 413e436 record by record, with the dates left out, and both were the same, so their extractions and every figure that depends on them are unchanged.
 
 Bias mirrors at the csa's finger widths
 ---------------------------------------
@@ -436,3 +436,8 @@ Time of a column cycle on the drawn blocks
 ------------------------------------------
 
 The fine bench at tt (19 column cycles, ``signoff sim`` on one core) took 35.8 CPU-s with the csa and comparator extracted and the bitline and bias as schematics, and 38.9 CPU-s with all four analog blocks extracted, run one after the other at commit 7e3e71a. Single runs of the same deck on this machine move by up to 10 %, so the drawn bitline and bias cost less than a tenth of a cycle. The routed logic in place of the Yosys netlist made the same bench take 125.2 CPU-s against 32.0, so the column simulates the Yosys netlist. The clean-clone CI run at commit 87d165d, with every block drawn, the routed logic checked and the column assembled, took 13 min 4 s on 8 cores and 86.9 CPU-minutes for the whole ``.ci/run``, against the budget of 100. The clean-clone run at commit f24c289, with only documents changed, took 112.3 CPU-minutes: every bench, the offset bench included, which this work does not touch, took about 30 % longer for the same cycles, so this machine's speed moves the figure by as much as the budget's margin. A run at commit 8073a54 while other simulations shared the machine took 117 CPU-minutes.
+
+Build steps met while drawing
+-----------------------------
+
+``scripts/synth.tcl`` writes ``column_control.v`` beside the JSON, but only the JSON was a make target, so ``make all -j 2`` from a clean tree found no rule for the Verilog that the flow needs. Both are now one grouped target. The stock flow's own make inherited the calling make's job server and stopped under ``make -j 2`` on a missing floorplan SDC, so ``flow/column_control.tcl`` clears ``MAKEFLAGS``, ``MFLAGS`` and ``MAKELEVEL`` before it calls the flow. The bias bench first averaged a ``par()`` expression inside ``meas avg``, which ngspice refuses, and now averages a vector made with ``let``.

@@ -66,7 +66,7 @@ Figures are from the clean-clone run of `.ci/run` (`make check`) on 2026-12-24 a
 | csa input device inversion coefficient | 3 or more | 4.07 | 3.90 | 4.44 | 4.45 | csa schematic |
 The 6 mV stretch rows of threshold error are met at the four corners in both ranges, at full scale and at zero counts, with 3.57 mV at worst (wide, ff_hot). The sigma stays within the 1.3 mV design target everywhere (0.36 to 0.54 mV, and 0.96 mV in the fine range at zero counts at ss_cold, where one sample of 20 lies at -2.78 mV). The means rose by 0.6 to 0.8 mV at full scale when the bitline was drawn, because a count on the drawn bitline carries 0.998 of a feedback unit's charge, and the fine step fell to 62.32 to 62.36 mV. The 1.0 mV target for the mean is met at full scale only in the fine range at ss_cold and ff_hot_lowvdd, and the wide range reaches +2.15 mV at tt. The 200-sample record of `make mismatch` at ff_hot and the eight-seed runs at the crossings were made before the bias and the bitline were drawn (commit 01dcd15, csa and comparator extracted) and were not run again: 2.19 mV in the fine range and 2.92 mV in the wide range at full scale, 1.42 and 1.77 mV at zero counts, and 2.61 and 3.49 mV at worst at the crossings of ff, 1.98 V, 85 C with high passives and of ss, 1.62 V, 0 C with low passives. `make crossings` at commit 87d165d, with every analog block extracted, holds every row at the five crossings, with the fine step at -62.26 mV at ff, 1.98 V, 85 C with high passives, 0.01 mV inside its project row. `make model-records` runs the model with its nominal parameters over all 65536 patterns of the input and weight bits, and the worst fine output lies 1.81 mV (0.029 count) from the ideal line.
 
-`signoff/pending` holds no unmet row and no unbuilt part of the specification. It lists three finds in files that the project does not edit (a port missing from the plan's block table, the plan's interdigitated bias mirrors, which the kit's width-binned models rule out at the csa's finger widths, and the review's count of routed cells), and two project targets: the 1.40 mV noise target, which the decision noise misses by 1 % at ff_hot and ff_hot_lowvdd (a stretch row that gates nothing; the 1.5 mV limit is met), and the plan's 1.0 mV design target for the mean of the threshold error, which the full-scale means miss as described above.
+`signoff/pending` holds no unmet row and no unbuilt part of the specification. It lists three finds in files that the project does not edit (the comparator's ref and az pins, missing from the plan's block table, the plan's interdigitated bias mirrors, which the kit's width-binned models rule out at the csa's finger widths, and the review's count of routed cells), and two project targets: the 1.40 mV noise target, which the decision noise misses by 1 % at ff_hot and ff_hot_lowvdd (a stretch row that gates nothing; the 1.5 mV limit is met), and the plan's 1.0 mV design target for the mean of the threshold error, which the full-scale means miss as described above.
 
 The control logic is checked in Icarus Verilog by `bench/logic.tcl` (`signoff sim signoff/assaycolumn.toml logic --corner tt`), as RTL and as the Yosys netlist of kit cells, around the column model (`model/modelled_column.sv` joins the two). Over 4000 cycles of random counts in both ranges, with range changes between vectors and `rst_n` released in every phase and gap, it finds 0 failures of `act` and `act_valid` against the signal table (1761 strobed decisions a design), and its reset test finds 0 unknown outputs with the phases idle and running. A planted fault that keeps hold through a change of range gives 210 failures. The two synapse faults (plates swapped, synapse units 2.51 um long), each a patch to the synapse schematic and to the bitline's Magic script together, are caught by the `charge` bench on the extracted bitline at every corner.
 
