@@ -126,7 +126,7 @@ The shortest bench of each block was also run at ss at 1.62 and 1.98 V and 0 C, 
 Characteristics
 ---------------
 
-Figures are from the clean-clone run of ``.ci/run`` on 2026-12-24 at commit 8073a54, where every configuration ended in SIGNOFF PASS, unless the run column names another. Minimum and maximum are taken over the four corners, and the typical value is the one at tt. Extracted means the column with the bitline, csa, bias cell and comparator simulated from their extracted layouts and the control logic as the Yosys netlist of kit cells. Threshold errors are referred to the integrator output and include the comparator. The noise is an estimate from ``.noise``, because ngspice has no periodic noise analysis. It adds in power the bitline's noise in reset times (Cdet + Cgate + Cf)/Cf, because the comparator stores the same frozen noise at ``out`` before the csa integrates it, the output's noise while integrating, the comparator's input noise twice (stored and decided) and the kT/C of its two storage capacitors over the preamplifier's gain.
+Figures are from the clean-clone run of ``.ci/run`` on 2026-12-24 at commit 8073a54, where every configuration ended in SIGNOFF PASS, unless the run column names another. Minimum and maximum are taken over the four corners, and the typical value is the one at tt. Extracted means the column with the bitline, csa, bias cell and comparator each simulated from its own extracted layout, joined by ``netlist/column.spice`` without the wiring between the blocks that the assembled column's layout adds, and the control logic as the Yosys netlist of kit cells. On the extraction of the assembled column the ``drive`` line, routed from the control logic up to the bitline, couples into the summing node, so ``out`` lies lower after each reset and the threshold errors at zero counts are larger than listed. Threshold errors are referred to the integrator output and include the comparator. The noise is an estimate from ``.noise``, because ngspice has no periodic noise analysis. It adds in power the bitline's noise in reset times (Cdet + Cgate + Cf)/Cf, because the comparator stores the same frozen noise at ``out`` before the csa integrates it, the output's noise while integrating, the comparator's input noise twice (stored and decided) and the kT/C of its two storage capacitors over the preamplifier's gain.
 
 .. list-table::
    :header-rows: 1
@@ -243,7 +243,7 @@ Figures are from the clean-clone run of ``.ci/run`` on 2026-12-24 at commit 8073
      -
      - extracted
      - power
-   * - Model against the transistors, output before each decision
+   * - Model against the leaf extractions, output before each decision; the model leaves out the coupling of ``drive``, and against the assembled column's extraction it misses the 3 mV at ff_hot
      - 3 mV
      - 0.29 mV
      - 0.29 mV

@@ -398,7 +398,7 @@ The 64 units sit at the csa's unit pitch of 4.61 um, whose 1.32 um between botto
 Gain on the drawn bitline
 -------------------------
 
-With the bitline drawn, the fine step fell from 62.47 to 62.36 mV at tt (``fine_step``, clean-clone CI at commit 8073a54), from the 0.2 % shortfall of a count's charge against a feedback unit and from the larger Cdet. At full scale that leaves ``out`` about 1.1 mV above its ideal, and the means of the full-scale threshold errors rose by 0.6 to 0.8 mV, to +1.46 mV (fine) and +2.15 mV (wide) at tt. Every threshold error still lies within the 6 mV stretch rows, at 3.57 mV at worst (wide, ff_hot). The project's 1.0 mV target for the mean is now met at full scale only in the fine range at ss_cold and ff_hot_lowvdd. At the crossing of ff, 1.98 V and 85 C with high passives the fine step is -62.26 mV, 0.01 mV inside its project row (``make crossings``, commit 87d165d). Matching the strap of a synapse unit to a feedback unit's, rather than the unit alone, is the remaining lever. Widening the bl strap from 0.3 to 0.4 um over the synapse units raised their strap by only 0.006 fF (count ratio 0.99858 at tt), because each unit's own top plate lies between the strap and its bottom plate and the coupling comes from the plate's edges, so the layout was left as it was.
+With the bitline drawn, the fine step fell from 62.47 to 62.36 mV at tt (``fine_step``, clean-clone CI at commit 8073a54), from the 0.2 % shortfall of a count's charge against a feedback unit and from the larger Cdet. At full scale that leaves ``out`` about 1.1 mV above its ideal, and the means of the full-scale threshold errors rose by 0.6 to 0.8 mV, to +1.46 mV (fine) and +2.15 mV (wide) at tt. On the leaf extractions every threshold error still lies within the 6 mV stretch rows, at 3.57 mV at worst (wide, ff_hot). The project's 1.0 mV target for the mean is now met at full scale only in the fine range at ss_cold and ff_hot_lowvdd. At the crossing of ff, 1.98 V and 85 C with high passives the fine step is -62.26 mV, 0.01 mV inside its project row (``make crossings``, commit 87d165d). Matching the strap of a synapse unit to a feedback unit's, rather than the unit alone, is the remaining lever. Widening the bl strap from 0.3 to 0.4 um over the synapse units raised their strap by only 0.006 fF (count ratio 0.99858 at tt), because each unit's own top plate lies between the strap and its bottom plate and the coupling comes from the plate's edges, so the layout was left as it was.
 
 Plate switches through shared pins
 ----------------------------------

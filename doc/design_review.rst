@@ -162,3 +162,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - breaks a check
      - LVS of the routed GDS against a kit-cell netlist of every routed instance, in an analog configuration of its own, with DRC and a clocked bench on its extraction. The column simulates the Yosys netlist, because the routed one made a column cycle 3.9 times as long.
      - ``signoff/column_control.toml`` (DRC, LVS, row ``block_outputs``)
+   * - R31
+     - Figures called extracted leave out the wiring between blocks. On the assembled column ``drive`` couples into the summing node and the wide stretch row fails at ff_hot.
+     - hides a failing row
+     - Documents narrow them to leaf extractions.
+     - no run; ``signoff/pending``

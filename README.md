@@ -22,9 +22,9 @@ A count is one synapse whose input and weight bits are both set. Its plate rises
 
 ## Results
 
-The column is signed off with every analog block simulated from its extracted layout (capacitance only): the bitline with its 8 synapses and 56 load units, the csa, the bias cell and the comparator. The control logic is simulated as the Yosys netlist of kit cells. Its routed layout is checked by DRC, LVS and a clocked bench of its own, and the column does not simulate it, because its clock tree and buffers made a column cycle about four times as long (see the design notes). The comparator stores ``out`` against ``vsum_ref``, together with its own offset, while the csa is reset, and decides on the change of ``out`` since then, so the csa's offset and its own cancel. The input device's operating point is reported from the csa's schematic. The real-number model (`model/column_model.sv`) takes its parameters from block runs at each corner and is compared with the column by the model bench. Threshold errors are |mean| + 3 sigma of 20 fixed-seed mismatch samples, referred to the integrator output. The datasheet (`doc/datasheet.rst`) gives the same figures with their curves.
+The column is signed off with every analog block simulated from its own extracted layout (capacitance only): the bitline with its 8 synapses and 56 load units, the csa, the bias cell and the comparator, joined by `netlist/column.spice` without the wiring between the blocks. The control logic is simulated as the Yosys netlist of kit cells. Its routed layout is checked by DRC, LVS and a clocked bench of its own, and the column does not simulate it, because its clock tree and buffers made a column cycle about four times as long (see the design notes). The comparator stores ``out`` against ``vsum_ref``, together with its own offset, while the csa is reset, and decides on the change of ``out`` since then, so the csa's offset and its own cancel. The input device's operating point is reported from the csa's schematic. The real-number model (`model/column_model.sv`) takes its parameters from block runs at each corner and is compared with the column by the model bench. Threshold errors are |mean| + 3 sigma of 20 fixed-seed mismatch samples, referred to the integrator output. The datasheet (`doc/datasheet.rst`) gives the same figures with their curves.
 
-Figures are from the clean-clone run of `.ci/run` (`make check`) on 2026-12-24 at commit 8073a54, on 8 cores and with an empty HOME, where every configuration ended in SIGNOFF PASS. Extracted means the column with all four analog blocks extracted.
+Figures are from the clean-clone run of `.ci/run` (`make check`) on 2026-12-24 at commit 8073a54, on 8 cores and with an empty HOME, where every configuration ended in SIGNOFF PASS. Extracted means the column with all four analog blocks extracted, each alone, and joined by `netlist/column.spice` without the wiring between the blocks that the assembled column's layout adds. On the extraction of the assembled column the `drive` line, routed from the control logic up to the bitline, couples into the summing node, so `out` lies lower after each reset and the threshold errors at zero counts are larger than listed.
 
 | Figure | Limit | tt | ss_cold | ff_hot | ff_hot_lowvdd | Source |
 |---|---|---|---|---|---|---|
@@ -64,7 +64,7 @@ Figures are from the clean-clone run of `.ci/run` (`make check`) on 2026-12-24 a
 | csa open-loop gain, worst over 0.62 to 1.17 V | 80 dB | 91.7 | 88.6 | 90.5 | 81.2 | csa schematic |
 | csa open-loop gain at 0.9 V | 80 dB | 94.6 | 92.8 | 94.5 | 91.1 | csa extraction alone |
 | csa input device inversion coefficient | 3 or more | 4.07 | 3.90 | 4.44 | 4.45 | csa schematic |
-The 6 mV stretch rows of threshold error are met at the four corners in both ranges, at full scale and at zero counts, with 3.57 mV at worst (wide, ff_hot). The sigma stays within the 1.3 mV design target everywhere (0.36 to 0.54 mV, and 0.96 mV in the fine range at zero counts at ss_cold, where one sample of 20 lies at -2.78 mV). The means rose by 0.6 to 0.8 mV at full scale when the bitline was drawn, because a count on the drawn bitline carries 0.998 of a feedback unit's charge, and the fine step fell to 62.32 to 62.36 mV. The 1.0 mV target for the mean is met at full scale only in the fine range at ss_cold and ff_hot_lowvdd, and the wide range reaches +2.15 mV at tt. The 200-sample record of `make mismatch` at ff_hot and the eight-seed runs at the crossings were made before the bias and the bitline were drawn (commit 01dcd15, csa and comparator extracted) and were not run again: 2.19 mV in the fine range and 2.92 mV in the wide range at full scale, 1.42 and 1.77 mV at zero counts, and 2.61 and 3.49 mV at worst at the crossings of ff, 1.98 V, 85 C with high passives and of ss, 1.62 V, 0 C with low passives. `make crossings` at commit 87d165d, with every analog block extracted, holds every row at the five crossings, with the fine step at -62.26 mV at ff, 1.98 V, 85 C with high passives, 0.01 mV inside its project row. `make model-records` runs the model with its nominal parameters over all 65536 patterns of the input and weight bits, and the worst fine output lies 1.81 mV (0.029 count) from the ideal line.
+On the leaf extractions the 6 mV stretch rows of threshold error are met at the four corners in both ranges, at full scale and at zero counts, with 3.57 mV at worst (wide, ff_hot). On the assembled column's extraction the wide stretch row fails at ff_hot after four vectors of zero counts. The sigma stays within the 1.3 mV design target everywhere (0.36 to 0.54 mV, and 0.96 mV in the fine range at zero counts at ss_cold, where one sample of 20 lies at -2.78 mV). The means rose by 0.6 to 0.8 mV at full scale when the bitline was drawn, because a count on the drawn bitline carries 0.998 of a feedback unit's charge, and the fine step fell to 62.32 to 62.36 mV. The 1.0 mV target for the mean is met at full scale only in the fine range at ss_cold and ff_hot_lowvdd, and the wide range reaches +2.15 mV at tt. The 200-sample record of `make mismatch` at ff_hot and the eight-seed runs at the crossings were made before the bias and the bitline were drawn (commit 01dcd15, csa and comparator extracted) and were not run again: 2.19 mV in the fine range and 2.92 mV in the wide range at full scale, 1.42 and 1.77 mV at zero counts, and 2.61 and 3.49 mV at worst at the crossings of ff, 1.98 V, 85 C with high passives and of ss, 1.62 V, 0 C with low passives. `make crossings` at commit 87d165d, with every analog block extracted, holds every row at the five crossings, with the fine step at -62.26 mV at ff, 1.98 V, 85 C with high passives, 0.01 mV inside its project row. `make model-records` runs the model with its nominal parameters over all 65536 patterns of the input and weight bits, and the worst fine output lies 1.81 mV (0.029 count) from the ideal line.
 
 `signoff/pending` holds no unmet row and no unbuilt part of the specification. It lists three finds in files that the project does not edit (the comparator's ref and az pins, missing from the plan's block table, the plan's interdigitated bias mirrors, which the kit's width-binned models rule out at the csa's finger widths, and the review's count of routed cells), and two project targets: the 1.40 mV noise target, which the decision noise misses by 1 % at ff_hot and ff_hot_lowvdd (a stretch row that gates nothing; the 1.5 mV limit is met), and the plan's 1.0 mV design target for the mean of the threshold error, which the full-scale means miss as described above.
 
